@@ -1,0 +1,5 @@
+// Layout file formats
+
+mod layout;
+
+pub use layout::{Cell, GdsLayer, Label, Shape};

@@ -1,0 +1,5 @@
+// Manhattan geometry core
+
+mod rect;
+
+pub use rect::{Point, Rect};

@@ -1,0 +1,1 @@
+// Kit technology data
