@@ -1,5 +1,11 @@
 // Layout file formats
 
+mod error;
+mod gds;
 mod layout;
+mod lef;
 
+pub use error::FormatError;
+pub use gds::{read_gds, write_gds, GdsFile, Reference, ReferenceArray};
 pub use layout::{Cell, GdsLayer, Label, Shape};
+pub use lef::{lef_text, read_lef, write_lef, LefLibrary, LefMacro, LefPin, LefSite};

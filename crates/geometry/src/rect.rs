@@ -71,7 +71,12 @@ impl Rect {
         let right = self.right.min(other.right);
         let top = self.top.min(other.top);
         if left < right && bottom < top {
-            Some(Rect { left, bottom, right, top })
+            Some(Rect {
+                left,
+                bottom,
+                right,
+                top,
+            })
         } else {
             None
         }
@@ -98,7 +103,10 @@ impl Rect {
     }
 
     pub fn contains_point(&self, point: Point) -> bool {
-        self.left <= point.x && point.x <= self.right && self.bottom <= point.y && point.y <= self.top
+        self.left <= point.x
+            && point.x <= self.right
+            && self.bottom <= point.y
+            && point.y <= self.top
     }
 
     /// The smallest rectangle that holds both.
@@ -132,11 +140,21 @@ impl Rect {
 
     /// Mirrors about the vertical line x = axis.
     pub fn mirrored_x(&self, axis: i64) -> Rect {
-        Rect::new(2 * axis - self.right, self.bottom, 2 * axis - self.left, self.top)
+        Rect::new(
+            2 * axis - self.right,
+            self.bottom,
+            2 * axis - self.left,
+            self.top,
+        )
     }
 
     /// Mirrors about the horizontal line y = axis.
     pub fn mirrored_y(&self, axis: i64) -> Rect {
-        Rect::new(self.left, 2 * axis - self.top, self.right, 2 * axis - self.bottom)
+        Rect::new(
+            self.left,
+            2 * axis - self.top,
+            self.right,
+            2 * axis - self.bottom,
+        )
     }
 }

@@ -1,1 +1,13 @@
 // Kit technology data
+
+mod deck;
+mod error;
+mod magic;
+mod paths;
+mod rules;
+
+pub use deck::KlayoutDeck;
+pub use error::TechError;
+pub use magic::MagicTech;
+pub use paths::{default_deck_path, default_tech_path};
+pub use rules::RuleStatement;

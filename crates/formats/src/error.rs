@@ -1,0 +1,92 @@
+// Format errors
+
+use std::path::{Path, PathBuf};
+
+/// A failure to read or write a layout or abstract file, naming the file.
+#[derive(Debug)]
+pub enum FormatError {
+    /// The file could not be opened, read or written.
+    Io { path: PathBuf, message: String },
+    /// The GDS stream is malformed or holds something this reader does not take.
+    Gds { path: PathBuf, message: String },
+    /// The LEF text is malformed or holds something this reader does not take.
+    Lef {
+        path: PathBuf,
+        line: Option<usize>,
+        message: String,
+    },
+    /// A value cannot be written in the format.
+    Value { path: PathBuf, message: String },
+}
+
+impl FormatError {
+    pub(crate) fn io(path: &Path, error: impl std::fmt::Display) -> FormatError {
+        FormatError::Io {
+            path: path.to_path_buf(),
+            message: error.to_string(),
+        }
+    }
+
+    pub(crate) fn gds(path: &Path, message: impl Into<String>) -> FormatError {
+        FormatError::Gds {
+            path: path.to_path_buf(),
+            message: message.into(),
+        }
+    }
+
+    pub(crate) fn value(path: &Path, message: impl Into<String>) -> FormatError {
+        FormatError::Value {
+            path: path.to_path_buf(),
+            message: message.into(),
+        }
+    }
+
+    /// The file the error is about.
+    pub fn path(&self) -> &Path {
+        match self {
+            FormatError::Io { path, .. }
+            | FormatError::Gds { path, .. }
+            | FormatError::Lef { path, .. }
+            | FormatError::Value { path, .. } => path,
+        }
+    }
+}
+
+impl std::fmt::Display for FormatError {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            FormatError::Io { path, message } => {
+                write!(
+                    formatter,
+                    "{}: cannot access file: {}",
+                    path.display(),
+                    message
+                )
+            }
+            FormatError::Gds { path, message } => {
+                write!(formatter, "{}: bad GDS: {}", path.display(), message)
+            }
+            FormatError::Lef {
+                path,
+                line: Some(line),
+                message,
+            } => write!(
+                formatter,
+                "{}:{}: bad LEF: {}",
+                path.display(),
+                line,
+                message
+            ),
+            FormatError::Lef {
+                path,
+                line: None,
+                message,
+            } => write!(formatter, "{}: bad LEF: {}", path.display(), message),
+            FormatError::Value { path, message } => {
+                write!(formatter, "{}: cannot write: {}", path.display(), message)
+            }
+        }
+    }
+}
+
+impl std::error::Error for FormatError {}

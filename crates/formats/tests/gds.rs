@@ -1,0 +1,296 @@
+// GDS round trips and failures
+
+use std::path::PathBuf;
+
+use formats::{read_gds, write_gds, Cell, FormatError, GdsLayer, Shape};
+use gds21::{
+    GdsArrayRef, GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct,
+    GdsStructRef, GdsTextElem, GdsUnits,
+};
+use geometry::{Point, Rect};
+
+const LI1: GdsLayer = GdsLayer::new(67, 20);
+const LI1_LABEL: GdsLayer = GdsLayer::new(67, 5);
+
+fn scratch(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("formats-{name}"))
+}
+
+fn sample_cell() -> Cell {
+    let mut cell = Cell::new("sample");
+    cell.add_rect(LI1, Rect::new(-120, 0, 481, 330));
+    let outline = [
+        (0, 0),
+        (200, 0),
+        (200, 100),
+        (100, 100),
+        (100, 300),
+        (0, 300),
+    ];
+    cell.shapes.push((
+        GdsLayer::new(68, 20),
+        Shape::Polygon(outline.iter().map(|&(x, y)| Point::new(x, y)).collect()),
+    ));
+    cell.add_label(LI1_LABEL, "A", Point::new(-35, 151));
+    cell
+}
+
+fn save_library(name: &str, units: GdsUnits, elements: Vec<GdsElement>) -> PathBuf {
+    let mut library = GdsLibrary::new("direct");
+    library.units = units;
+    let mut structure = GdsStruct::new("top");
+    structure.elems = elements;
+    library.structs.push(structure);
+    let path = scratch(name);
+    library.save(&path).unwrap();
+    path
+}
+
+fn boundary(points: &[(i32, i32)]) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: 67,
+        datatype: 20,
+        xy: GdsPoint::vec(points),
+        ..GdsBoundary::default()
+    })
+}
+
+#[test]
+fn round_trip_keeps_shapes_labels_and_off_grid_coordinates() {
+    let path = scratch("round-trip.gds");
+    write_gds(&path, "lib", &[sample_cell()]).unwrap();
+    let file = read_gds(&path).unwrap();
+    assert_eq!(file.library, "lib");
+    assert_eq!(file.cells, vec![sample_cell()]);
+    assert!(file.references.is_empty());
+    assert!((file.db_unit_nm - 1.0).abs() < 1e-9);
+
+    // Compare bytes of two writes
+    let again = scratch("round-trip-again.gds");
+    write_gds(&again, "lib", &[sample_cell()]).unwrap();
+    assert_eq!(
+        std::fs::read(&path).unwrap(),
+        std::fs::read(&again).unwrap()
+    );
+}
+
+#[test]
+fn two_structures_with_one_name_both_survive() {
+    let mut first = Cell::new("twin");
+    first.add_rect(LI1, Rect::new(0, 0, 10, 10));
+    let mut second = Cell::new("twin");
+    second.add_rect(LI1, Rect::new(0, 0, 20, 10));
+    let path = scratch("twins.gds");
+    write_gds(&path, "lib", &[first.clone(), second.clone()]).unwrap();
+    let file = read_gds(&path).unwrap();
+    assert_eq!(file.cells, vec![first, second]);
+    assert_eq!(
+        file.cells_named("twin")
+            .map(|(index, _)| index)
+            .collect::<Vec<_>>(),
+        vec![0, 1]
+    );
+}
+
+#[test]
+fn truncated_file_fails() {
+    let path = scratch("truncated.gds");
+    write_gds(&path, "lib", &[sample_cell()]).unwrap();
+    let bytes = std::fs::read(&path).unwrap();
+    std::fs::write(&path, &bytes[..bytes.len() / 2 + 1]).unwrap();
+    let error = read_gds(&path).unwrap_err();
+    assert!(matches!(error, FormatError::Gds { .. }), "{error}");
+    assert!(
+        error.to_string().contains("formats-truncated.gds"),
+        "{error}"
+    );
+}
+
+#[test]
+fn missing_file_fails() {
+    let error = read_gds(&scratch("absent.gds")).unwrap_err();
+    assert!(matches!(error, FormatError::Io { .. }), "{error}");
+}
+
+#[test]
+fn coordinate_beyond_32_bits_is_refused() {
+    let mut cell = Cell::new("huge");
+    cell.add_rect(LI1, Rect::new(0, 0, i32::MAX as i64 + 1, 10));
+    let error = write_gds(&scratch("huge.gds"), "lib", &[cell]).unwrap_err();
+    assert!(matches!(error, FormatError::Value { .. }), "{error}");
+}
+
+#[test]
+fn zeroed_dates_are_read() {
+    let path = scratch("zero-dates.gds");
+    write_gds(&path, "lib", &[sample_cell()]).unwrap();
+    let mut bytes = std::fs::read(&path).unwrap();
+    // HEADER takes 6 bytes, then BGNLIB has a 4-byte header and 24 bytes of dates
+    bytes[10..34].fill(0);
+    std::fs::write(&path, &bytes).unwrap();
+    assert_eq!(read_gds(&path).unwrap().cells, vec![sample_cell()]);
+}
+
+#[test]
+fn ten_nanometre_units_scale() {
+    let text = GdsElement::GdsTextElem(GdsTextElem {
+        string: "Y".into(),
+        layer: 67,
+        texttype: 5,
+        xy: GdsPoint::new(1, -1),
+        ..GdsTextElem::default()
+    });
+    let elements = vec![boundary(&[(0, 0), (3, 0), (3, 2), (0, 2), (0, 0)]), text];
+    let path = save_library("ten-nm.gds", GdsUnits::new(1e-2, 1e-8), elements);
+    let file = read_gds(&path).unwrap();
+    assert!((file.db_unit_nm - 10.0).abs() < 1e-9);
+    let mut expected = Cell::new("top");
+    expected.add_rect(LI1, Rect::new(0, 0, 30, 20));
+    expected.add_label(LI1_LABEL, "Y", Point::new(10, -10));
+    assert_eq!(file.cells, vec![expected]);
+}
+
+#[test]
+fn half_nanometre_units_need_even_coordinates() {
+    let units = || GdsUnits::new(5e-4, 5e-10);
+    let even = save_library(
+        "half-nm-even.gds",
+        units(),
+        vec![boundary(&[(0, 0), (4, 0), (4, 2), (0, 2)])],
+    );
+    assert_eq!(
+        read_gds(&even).unwrap().cells[0].shapes[0].1,
+        Shape::Rect(Rect::new(0, 0, 2, 1))
+    );
+
+    let odd = save_library(
+        "half-nm-odd.gds",
+        units(),
+        vec![boundary(&[(0, 0), (3, 0), (3, 2), (0, 2)])],
+    );
+    let error = read_gds(&odd).unwrap_err().to_string();
+    assert!(error.contains("structure top, element 1"), "{error}");
+
+    let inexact = save_library("pi-nm.gds", GdsUnits::new(1e-3, 3.14159e-9), vec![]);
+    assert!(read_gds(&inexact).is_err());
+}
+
+#[test]
+fn paths_become_segment_rectangles() {
+    let path = |path_type| {
+        GdsElement::GdsPath(GdsPath {
+            layer: 67,
+            datatype: 20,
+            xy: GdsPoint::vec(&[(0, 0), (100, 0), (100, 50)]),
+            width: Some(20),
+            path_type: Some(path_type),
+            ..GdsPath::default()
+        })
+    };
+    let flush = read_gds(&save_library(
+        "path-flush.gds",
+        GdsUnits::default(),
+        vec![path(0)],
+    ))
+    .unwrap();
+    let rects: Vec<Shape> = flush.cells[0]
+        .shapes
+        .iter()
+        .map(|(_, shape)| shape.clone())
+        .collect();
+    assert_eq!(
+        rects,
+        vec![
+            Shape::Rect(Rect::new(0, -10, 110, 10)),
+            Shape::Rect(Rect::new(90, -10, 110, 50))
+        ]
+    );
+
+    let extended = read_gds(&save_library(
+        "path-extended.gds",
+        GdsUnits::default(),
+        vec![path(2)],
+    ))
+    .unwrap();
+    assert_eq!(
+        extended.cells[0].shapes[0].1,
+        Shape::Rect(Rect::new(-10, -10, 110, 10))
+    );
+    assert_eq!(
+        extended.cells[0].shapes[1].1,
+        Shape::Rect(Rect::new(90, -10, 110, 60))
+    );
+
+    let round = read_gds(&save_library(
+        "path-round.gds",
+        GdsUnits::default(),
+        vec![path(1)],
+    ));
+    assert!(round.unwrap_err().to_string().contains("PATH on 67/20"));
+}
+
+#[test]
+fn references_keep_their_transforms() {
+    let single = GdsElement::GdsStructRef(GdsStructRef {
+        name: "leaf".into(),
+        xy: GdsPoint::new(100, 200),
+        strans: Some(GdsStrans {
+            reflected: true,
+            angle: Some(270.0),
+            ..GdsStrans::default()
+        }),
+        ..GdsStructRef::default()
+    });
+    let array = GdsElement::GdsArrayRef(GdsArrayRef {
+        name: "leaf".into(),
+        xy: [
+            GdsPoint::new(0, 0),
+            GdsPoint::new(30, 0),
+            GdsPoint::new(0, 40),
+        ],
+        cols: 3,
+        rows: 2,
+        ..GdsArrayRef::default()
+    });
+    let file = read_gds(&save_library(
+        "references.gds",
+        GdsUnits::default(),
+        vec![single, array],
+    ))
+    .unwrap();
+    assert_eq!(file.references.len(), 2);
+
+    let first = &file.references[0];
+    assert_eq!((first.parent, first.child.as_str()), (0, "leaf"));
+    assert_eq!(
+        (first.origin, first.mirror_x, first.rotation),
+        (Point::new(100, 200), true, 270)
+    );
+    assert_eq!(first.array, None);
+
+    let second = &file.references[1];
+    let lattice = second.array.unwrap();
+    assert_eq!((lattice.columns, lattice.rows), (3, 2));
+    assert_eq!(
+        (lattice.column_step, lattice.row_step),
+        (Point::new(10, 0), Point::new(0, 20))
+    );
+    assert_eq!(second.origins()[5], Point::new(20, 20));
+    assert_eq!(file.references_in(0).count(), 2);
+}
+
+#[test]
+fn empty_text_fails_without_panic() {
+    let text = GdsElement::GdsTextElem(GdsTextElem {
+        layer: 67,
+        texttype: 5,
+        ..GdsTextElem::default()
+    });
+    let path = save_library("empty-text.gds", GdsUnits::default(), vec![text]);
+    let error = read_gds(&path).unwrap_err();
+    assert!(matches!(error, FormatError::Gds { .. }), "{error}");
+
+    let mut cell = Cell::new("blank");
+    cell.add_label(LI1_LABEL, "", Point::new(0, 0));
+    assert!(write_gds(&scratch("blank.gds"), "lib", &[cell]).is_err());
+}

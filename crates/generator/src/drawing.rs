@@ -1,0 +1,97 @@
+// Cell drawing with its abstract
+
+use crate::layers::Layers;
+use formats::{Cell, GdsLayer};
+use geometry::{Point, Rect};
+
+/// Routing layers as the LEF names them.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Metal {
+    Li1,
+    Met1,
+}
+
+impl Metal {
+    pub fn lef_name(self) -> &'static str {
+        match self {
+            Metal::Li1 => "li1",
+            Metal::Met1 => "met1",
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct PinShape {
+    pub name: String,
+    pub metal: Metal,
+    pub rect: Rect,
+}
+
+/// A cell as it is drawn, with its pins and obstructions kept apart for the LEF.
+#[derive(Clone, Debug)]
+pub struct Drawing {
+    pub layers: Layers,
+    pub width: i64,
+    pub height: i64,
+    pub cell: Cell,
+    pub pins: Vec<PinShape>,
+    pub obstructions: Vec<(Metal, Rect)>,
+}
+
+impl Drawing {
+    pub fn new(name: &str, layers: Layers, width: i64, height: i64) -> Drawing {
+        let mut drawing = Drawing {
+            layers,
+            width,
+            height,
+            cell: Cell::new(name),
+            pins: Vec::new(),
+            obstructions: Vec::new(),
+        };
+        let outline = Rect::new(0, 0, width, height);
+        drawing.rect(layers.boundary, outline);
+        drawing.rect(layers.standard_cell, outline);
+        drawing
+    }
+
+    pub fn rect(&mut self, layer: GdsLayer, rect: Rect) {
+        self.cell.add_rect(layer, rect);
+    }
+
+    fn metal_layers(&self, metal: Metal) -> (GdsLayer, GdsLayer, GdsLayer) {
+        match metal {
+            Metal::Li1 => (self.layers.li, self.layers.li_pin, self.layers.li_label),
+            Metal::Met1 => (
+                self.layers.met1,
+                self.layers.met1_pin,
+                self.layers.met1_label,
+            ),
+        }
+    }
+
+    /// Draws metal that belongs to no pin; the LEF covers it with an obstruction.
+    pub fn wire(&mut self, metal: Metal, rect: Rect) {
+        let (drawn, _, _) = self.metal_layers(metal);
+        self.rect(drawn, rect);
+        self.obstructions.push((metal, rect));
+    }
+
+    /// Draws a pin shape with its pin purpose and a label at its centre.
+    pub fn pin(&mut self, name: &str, metal: Metal, rect: Rect) {
+        let (drawn, pin, label) = self.metal_layers(metal);
+        self.rect(drawn, rect);
+        self.rect(pin, rect);
+        self.cell.add_label(label, name, rect.centre());
+        self.pins.push(PinShape {
+            name: name.to_string(),
+            metal,
+            rect,
+        });
+    }
+
+    /// Labels a well or the substrate, with a small pin shape under the label.
+    pub fn body_label(&mut self, name: &str, label: GdsLayer, pin: GdsLayer, at: Point, size: i64) {
+        self.rect(pin, Rect::centred(at, size, size));
+        self.cell.add_label(label, name, at);
+    }
+}

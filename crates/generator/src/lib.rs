@@ -1,0 +1,30 @@
+// icsv cell generator
+
+pub mod abstracts;
+pub mod drawing;
+pub mod frame;
+pub mod inverter;
+pub mod layers;
+pub mod library;
+pub mod rules;
+pub mod tap;
+pub mod template;
+
+use drawing::Drawing;
+use layers::Layers;
+use library::{CellSpec, Family};
+use rules::Rules;
+use template::Template;
+
+/// Draws one cell of the library.
+pub fn draw(
+    spec: &CellSpec,
+    template: &Template,
+    rules: &Rules,
+    layers: Layers,
+) -> Result<Drawing, String> {
+    match spec.family {
+        Family::Inverter => inverter::draw(spec, template, rules, layers),
+        Family::Tap => tap::draw(spec, template, rules, layers),
+    }
+}

@@ -1,0 +1,81 @@
+// Tap cell
+
+use crate::drawing::{Drawing, Metal};
+use crate::frame::{contact_stack, frame};
+use crate::layers::Layers;
+use crate::library::CellSpec;
+use crate::rules::Rules;
+use crate::template::Template;
+use geometry::Rect;
+
+/// Draws the well tap: a p-tap tied to VGND and an n-tap tied to VPWR, each through li1.
+pub fn draw(
+    spec: &CellSpec,
+    template: &Template,
+    rules: &Rules,
+    layers: Layers,
+) -> Result<Drawing, String> {
+    let mut drawing = frame(&spec.name, spec.sites, template, rules, layers);
+    let width = drawing.width;
+    let height = drawing.height;
+
+    // Keep both taps half a diffusion space inside the side edges
+    let inset = rules.snap_up(rules.diff_space / 2);
+    let ptap = Rect::new(
+        inset,
+        template.ptap_bottom,
+        width - inset,
+        template.ptap_top,
+    );
+    let ntap = Rect::new(
+        inset,
+        template.ntap_bottom,
+        width - inset,
+        template.ntap_top,
+    );
+    if ptap.width() < rules.licon {
+        return Err(format!(
+            "{}: tap of {} nm holds no contact",
+            spec.name,
+            ptap.width()
+        ));
+    }
+    drawing.rect(layers.tap, ptap);
+    drawing.rect(layers.tap, ntap);
+
+    // Draw the tap implants between the rail bands
+    drawing.rect(
+        layers.psdm,
+        Rect::new(0, template.rail_band_nsdm_top, width, template.tap_psdm_top),
+    );
+    drawing.rect(
+        layers.nsdm,
+        Rect::new(
+            0,
+            template.tap_nsdm_bottom,
+            width,
+            template.rail_band_psdm_bottom,
+        ),
+    );
+
+    // Contact both taps and tie them to the rails
+    let contact_left = rules.snap_down((width - rules.licon) / 2);
+    let contact_right = contact_left + rules.licon;
+    let enclosure = rules.tap_licon_end_enclosure;
+    let p_contacts = contact_stack(ptap.bottom + enclosure, ptap.top - enclosure, rules)?;
+    let n_contacts = contact_stack(ntap.bottom + enclosure, ntap.top - enclosure, rules)?;
+    for &(bottom, top) in p_contacts.iter().chain(&n_contacts) {
+        drawing.rect(
+            layers.licon,
+            Rect::new(contact_left, bottom, contact_right, top),
+        );
+    }
+    let p_top = p_contacts[p_contacts.len() - 1].1 + rules.li_licon_end_enclosure;
+    let n_bottom = n_contacts[0].0 - rules.li_licon_end_enclosure;
+    drawing.wire(Metal::Li1, Rect::new(contact_left, 0, contact_right, p_top));
+    drawing.wire(
+        Metal::Li1,
+        Rect::new(contact_left, n_bottom, contact_right, height),
+    );
+    Ok(drawing)
+}

@@ -1,0 +1,97 @@
+Design review
+=============
+
+Rows 1 to 9 are the faults that the design review of the plan found, as its report "Design review of the
+architecture" gives them. Rows 10 and 11 are cases found later by reading the plan and the specification. Each row
+is a failing case with the fix that the plan took, and the test or run that covers it. A row whose cover names a
+later issue is not covered yet, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The tap had psdm below and nsdm above the nwell edge, opposite to a logic cell, so each implant met its like
+       only at a corner of every tap seam. The kit's KLayout deck flagged nsdm.1, nsdm.2, psdm.1 and psdm.2 there.
+     - blocks the release
+     - The tap's psdm ends at y = 1.270 µm and its nsdm starts at y = 2.030 µm, 0.38 µm from the nwell edge.
+     - sign-off ``drc`` and ``abutment`` on icsv_tap beside icsv_inv_1 (the first central cells issue); the
+       ``abut`` corner case comes with that command
+   * - 2
+     - The tap's diffusions lay in the rail bands, where a flipped row brings its own implant, so the p-tap got
+       nsdm as well. The deck checks nsdm over psdm only on diffusion, not on tap.
+     - causes a wrong result
+     - Every cell keeps nsdm in y = -0.190 to 0.190 µm and psdm in y = 3.140 to 3.520 µm. The p-tap lies within
+       y = 0.315 to 1.145 µm and the n-tap within 2.155 to 3.015 µm. ``abut`` stacks cells across both rails and
+       reports nsdm over psdm on tap.
+     - generator test that the tap's edges match the template; the ``abut`` case with a tap under the rail comes
+       with that command
+   * - 3
+     - With the 0.36 µm nfet of icsv_conb_1 netlisted as nfet_01v8, sign-off ``lvs`` still passes, because it
+       compares special_nfet_01v8 as nfet_01v8. A fault that expects ``lvs`` to fail can never be caught.
+     - blocks the release
+     - ``icsieve models`` is the first catch. An own test extracts icsv_conb_1 with Magic and compares it in netgen
+       with the kit's setup file. The entry that expects ``lvs`` to fail stays, pending with a 'tool:' reason.
+     - the two fault entries for the narrow-model fault (the issue that brings ``models``)
+   * - 4
+     - ``icsieve wells`` on a bare pair from ``abut --write``, such as icsv_inv_1 beside icsv_nand2_1 flipped, finds
+       an nwell with no n-tap and fails a correct library.
+     - blocks the release
+     - ``abut --write`` lays real rows, each pair between two taps, with taps at most twice the reach apart.
+     - a pair between taps passes ``wells`` and the same pair without taps fails (the issue that brings ``wells``)
+   * - 5
+     - The nwell runs 0.19 µm past each cell edge, so neighbours overlap by 0.38 µm and a pull-back of 0.19 µm or
+       less opens no gap. The planned example finding could not occur.
+     - causes a wrong result
+     - The planted fault pulls icsv_inv_1's right nwell edge back by 0.38 µm. It is caught against icsv_inv_1
+       mirrored, with a gap of 0.380 µm.
+     - the nwell pull-back fault and its limit cases (the issue that brings ``abut``)
+   * - 6
+     - Magic grows the tap licon orthogonally by 14.915 µm in steps and cuts the reach by the nwell after each
+       step. The plan measured 15 µm in Euclidean distance across wells. It also scaled ``gridlimit 5`` into 50 nm.
+     - causes a wrong result
+     - The reach is built as Magic builds it, and the grid limit is read as nanometres.
+     - technology reader test that reads a 5 nm grid; the reach cases come with ``wells``
+   * - 7
+     - A command given an empty ``build/gds``, or a folder without icsv_tap.gds, checked nothing and exited 0.
+     - causes a wrong result
+     - Each command takes its expected cells from ``cells/library.toml`` or the LEF, and exits 2 when a listed cell
+       has no file or nothing was checked.
+     - tests with an empty folder, a removed cell and a cut GDS (with the first command)
+   * - 8
+     - With every gate contact in one row at the 0.48 µm poly pitch, the licons leave 0.31 µm, less than the
+       0.51 µm that an li1 strip and two spaces need. The outputs of icsv_nand2_1 and icsv_aoi21_1 cannot cross
+       that row.
+     - blocks the release
+     - Gate contacts go on poly heads jogged over cut-short end contacts, at two heights, and each input pin
+       reaches a met1 track crossing at an li1 track.
+     - sign-off ``drc`` and ``lvs`` on icsv_nand2_1 and icsv_aoi21_1 (the central cells issue)
+   * - 9
+     - Characterising the sky130_fd_sc_hd cells for the datasheets was left out of the CI budget, which would then
+       take 59 to 64 minutes on 2 cores.
+     - costs time
+     - The kit cells run at tt only, at the points that the datasheet prints, with their own budget row.
+     - the CI timing per step in the README, measured by each issue that adds a step
+   * - 10
+     - A gate contact over the end contact column, at x = 0.175 to 0.345 µm, puts npc at x = 0.075 µm. Against
+       its mirror the npc gap is 0.150 µm where npc.2 needs 0.27 µm, and a poly head with 0.08 µm enclosure
+       leaves 0.190 µm where poly.2 needs 0.21 µm. Each cell is clean alone, and ``abut`` did not check poly or npc.
+     - causes a wrong result
+     - The generator keeps every gate contact at least half of npc.2 plus the npc grow inside the cell edge, so
+       the npc gap to a mirrored neighbour is at least 0.27 µm. ``abut`` checks poly and npc width and spacing
+       at each seam, with limit cases for a cell against its mirror.
+     - sign-off ``abutment`` on icsv_inv_1 against its mirror; the ``abut`` rule and its cases are not built yet
+       and stand in the pending row of that command
+   * - 11
+     - ``abut`` stacked cells over and under each other at no stated horizontal offset, while a placer may put
+       the one-site tap under any site of a wider cell. An implant that reaches into the rail band in an inner
+       site only would pass with the edges aligned and fail in a legal placement.
+     - causes a wrong result
+     - ``abut`` stacks each pair at every whole-site offset at which the two cells overlap, in both X
+       orientations, with a limit case that holds the fault in an inner site.
+     - not built yet; the rule stands in the pending row of ``abut``
