@@ -31,6 +31,7 @@ pub struct PinShape {
 #[derive(Clone, Debug)]
 pub struct Drawing {
     pub layers: Layers,
+    pub grid: i64,
     pub width: i64,
     pub height: i64,
     pub cell: Cell,
@@ -39,9 +40,10 @@ pub struct Drawing {
 }
 
 impl Drawing {
-    pub fn new(name: &str, layers: Layers, width: i64, height: i64) -> Drawing {
+    pub fn new(name: &str, layers: Layers, grid: i64, width: i64, height: i64) -> Drawing {
         let mut drawing = Drawing {
             layers,
+            grid,
             width,
             height,
             cell: Cell::new(name),
@@ -76,12 +78,19 @@ impl Drawing {
         self.obstructions.push((metal, rect));
     }
 
-    /// Draws a pin shape with its pin purpose and a label at its centre.
+    /// Draws a pin shape with its pin purpose and a label at its centre, snapped down to the grid.
     pub fn pin(&mut self, name: &str, metal: Metal, rect: Rect) {
         let (drawn, pin, label) = self.metal_layers(metal);
         self.rect(drawn, rect);
         self.rect(pin, rect);
-        self.cell.add_label(label, name, rect.centre());
+
+        // Snap the label, since a side of an odd number of grid steps puts the centre between grid lines
+        let centre = rect.centre();
+        let at = Point::new(
+            centre.x.div_euclid(self.grid) * self.grid,
+            centre.y.div_euclid(self.grid) * self.grid,
+        );
+        self.cell.add_label(label, name, at);
         self.pins.push(PinShape {
             name: name.to_string(),
             metal,

@@ -16,7 +16,7 @@ pub fn frame(
 ) -> Drawing {
     let width = sites * template.site_width;
     let height = template.row_height;
-    let mut drawing = Drawing::new(name, layers, width, height);
+    let mut drawing = Drawing::new(name, layers, rules.grid, width, height);
     let half_rail = template.rail_width / 2;
 
     // Draw both rails on met1 and li1

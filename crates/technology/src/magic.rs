@@ -24,7 +24,7 @@ pub struct MagicTech {
     origin: String,
     layers: BTreeMap<String, (GdsLayer, usize)>,
     grid_nm: i64,
-    first_grows: Vec<(String, String, i64)>,
+    first_grows: Vec<(String, String, i64, usize)>,
     rules: RuleBook,
     areas: RuleBook,
 }
@@ -81,7 +81,7 @@ impl MagicTech {
                     origin: origin.to_string(),
                     what: format!("a whole-nanometre grow of layer {}", grow.layer),
                 })?;
-            first_grows.push((grow.layer.clone(), grow.sources.clone(), nm));
+            first_grows.push((grow.layer.clone(), grow.sources.clone(), nm, grow.line));
         }
 
         let internal_angstrom = scale.factor * scale.unit_angstrom;
@@ -133,19 +133,27 @@ impl MagicTech {
     ///
     /// NPC, for example, is drawn as the poly contacts (`pc`) grown by this distance.
     pub fn cif_first_grow(&self, layer: &str, sources: &str) -> Result<i64, TechError> {
-        let mut found = self
+        let found: Vec<_> = self
             .first_grows
             .iter()
-            .filter(|(name, from, _)| name == layer && from == sources);
-        let missing = || TechError::MissingEntry {
+            .filter(|(name, from, _, _)| name == layer && from == sources)
+            .collect();
+        let (_, _, first, _) = found.first().ok_or_else(|| TechError::MissingEntry {
             origin: self.origin.clone(),
-            what: format!("a grow of layer {layer} from {sources} in cifoutput style gdsii"),
-        };
-        let (_, _, first) = found.next().ok_or_else(missing)?;
-        match found.next() {
-            Some((_, _, second)) if second != first => Err(missing()),
-            _ => Ok(*first),
+            what: format!("grow of layer {layer} from {sources} in cifoutput style gdsii"),
+        })?;
+        if found.iter().any(|(_, _, distance, _)| distance != first) {
+            return Err(TechError::ConflictingRule {
+                origin: self.origin.clone(),
+                name: format!("grow of layer {layer} from {sources}"),
+                unit: "nm",
+                values: found
+                    .iter()
+                    .map(|(_, _, distance, line)| ("grow".to_string(), *distance, *line))
+                    .collect(),
+            });
         }
+        Ok(*first)
     }
 
     pub fn grid_nm(&self) -> i64 {
@@ -335,6 +343,7 @@ struct FirstGrow {
     layer: String,
     sources: String,
     distance: i64,
+    line: usize,
 }
 
 // Read style, scalefactor, gridlimit, layer and calma lines
@@ -394,22 +403,26 @@ fn read_cif_styles(section: &Section, origin: &str) -> Result<Vec<CifStyle>, Tec
                     .unwrap_or_default();
                 grown = false;
             }
-            "grow" if !grown => {
+            "grow" | "shrink" => {
                 let (name, _) = block
                     .as_ref()
-                    .ok_or_else(|| line.garbled(origin, "grow line outside a layer"))?;
+                    .ok_or_else(|| line.garbled(origin, "grow or shrink line outside a layer"))?;
                 let distance = match words.as_slice() {
                     [_, value] => positive_integer(value),
                     _ => None,
                 };
-                let distance = distance
-                    .ok_or_else(|| line.garbled(origin, "grow needs one positive whole number"))?;
-                style.grows.push(FirstGrow {
-                    layer: name.clone(),
-                    sources: sources.clone(),
-                    distance,
-                });
-                grown = true;
+                let distance = distance.ok_or_else(|| {
+                    line.garbled(origin, "grow and shrink need one positive whole number")
+                })?;
+                if words[0] == "grow" && !grown {
+                    style.grows.push(FirstGrow {
+                        layer: name.clone(),
+                        sources: sources.clone(),
+                        distance,
+                        line: line.number,
+                    });
+                    grown = true;
+                }
             }
             "calma" => {
                 let (name, seen) = block

@@ -1,0 +1,365 @@
+// Committed cells drawn with the kit's rules
+
+use formats::{Cell, GdsLayer, Shape};
+use generator::abstracts::abstract_of;
+use generator::drawing::Drawing;
+use generator::layers::Layers;
+use generator::library::{parse_library, CellSpec};
+use generator::rules::Rules;
+use generator::template::Template;
+use geometry::{Point, Rect};
+use std::path::PathBuf;
+use std::sync::OnceLock;
+use technology::{KlayoutDeck, MagicTech};
+
+struct Kit {
+    rules: Rules,
+    layers: Layers,
+}
+
+fn kit() -> &'static Kit {
+    static KIT: OnceLock<Kit> = OnceLock::new();
+    KIT.get_or_init(|| {
+        let tech = MagicTech::read_default().expect("the kit's tech file reads");
+        let deck = KlayoutDeck::read_default().expect("the kit's deck reads");
+        Kit {
+            rules: Rules::read(&tech, &deck).expect("the kit holds every rule"),
+            layers: Layers::read(&tech).expect("the kit names every layer"),
+        }
+    })
+}
+
+fn project_file(relative: &str) -> String {
+    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+        .join("../..")
+        .join(relative);
+    std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
+
+fn template_text() -> String {
+    project_file("template/icsv.toml")
+}
+
+fn library_text() -> String {
+    project_file("cells/library.toml")
+}
+
+fn replaced(text: &str, old: &str, new: &str) -> String {
+    assert!(text.contains(old), "no `{old}` to replace");
+    text.replacen(old, new, 1)
+}
+
+fn template() -> Template {
+    Template::parse(&template_text()).unwrap()
+}
+
+fn spec(cells: &[CellSpec], name: &str) -> CellSpec {
+    cells
+        .iter()
+        .find(|cell| cell.name == name)
+        .unwrap_or_else(|| panic!("no cell {name}"))
+        .clone()
+}
+
+fn committed(name: &str) -> CellSpec {
+    spec(&parse_library(&library_text()).unwrap(), name)
+}
+
+fn draw(spec: &CellSpec, template: &Template) -> Result<Drawing, String> {
+    let kit = kit();
+    generator::draw(spec, template, &kit.rules, kit.layers)
+}
+
+/// Every shape vertex and label position of a cell that is off the grid.
+fn off_grid(cell: &Cell, grid: i64) -> Vec<Point> {
+    let mut points = Vec::new();
+    for (_, shape) in &cell.shapes {
+        match shape {
+            Shape::Rect(rect) => points.extend([
+                Point::new(rect.left, rect.bottom),
+                Point::new(rect.right, rect.bottom),
+                Point::new(rect.right, rect.top),
+                Point::new(rect.left, rect.top),
+            ]),
+            Shape::Polygon(vertices) => points.extend(vertices.iter().copied()),
+        }
+    }
+    points.extend(cell.labels.iter().map(|label| label.at));
+    points.retain(|point| point.x.rem_euclid(grid) != 0 || point.y.rem_euclid(grid) != 0);
+    points
+}
+
+fn rects_on(drawing: &Drawing, layer: GdsLayer) -> Vec<Rect> {
+    drawing
+        .cell
+        .shapes
+        .iter()
+        .filter(|(on, _)| *on == layer)
+        .map(|(_, shape)| match shape {
+            Shape::Rect(rect) => *rect,
+            Shape::Polygon(_) => panic!("the generator draws rectangles only"),
+        })
+        .collect()
+}
+
+fn spans(rects: &[Rect]) -> Vec<(i64, i64)> {
+    let mut spans: Vec<(i64, i64)> = rects.iter().map(|rect| (rect.bottom, rect.top)).collect();
+    spans.sort();
+    spans
+}
+
+fn pin(drawing: &Drawing, name: &str) -> Rect {
+    let shapes: Vec<Rect> = drawing
+        .pins
+        .iter()
+        .filter(|pin| pin.name == name)
+        .map(|pin| pin.rect)
+        .collect();
+    assert_eq!(shapes.len(), 1, "pin {name} has {} shapes", shapes.len());
+    shapes[0]
+}
+
+/// An mcon-sized square inside the pin centred on an li1 track and a met1 track.
+fn track_landing(pin: Rect, template: &Template, mcon: i64) -> Option<Point> {
+    let columns = (0..)
+        .map(|k| template.li1_offset + k * template.li1_pitch)
+        .take_while(|x| *x <= pin.right);
+    let rows: Vec<i64> = (0..)
+        .map(|k| template.met1_offset + k * template.met1_pitch)
+        .take_while(|y| *y <= pin.top)
+        .collect();
+    for x in columns {
+        for &y in &rows {
+            let centre = Point::new(x, y);
+            if pin.contains(&Rect::centred(centre, mcon, mcon)) {
+                return Some(centre);
+            }
+        }
+    }
+    None
+}
+
+#[test]
+fn both_cells_lie_on_the_grid() {
+    let template = template();
+    let grid = kit().rules.grid;
+    assert_eq!(grid, 5);
+    for name in ["icsv_inv_1", "icsv_tap"] {
+        let drawing = draw(&committed(name), &template).unwrap();
+        assert_eq!(off_grid(&drawing.cell, grid), [], "{name}");
+    }
+}
+
+#[test]
+fn gate_contact_one_nanometre_off_is_reported_off_grid() {
+    let text = replaced(
+        &template_text(),
+        "gate_contact_bottom = 1.360",
+        "gate_contact_bottom = 1.361",
+    );
+    let template = Template::parse(&text).unwrap();
+    let grid = kit().rules.grid;
+    let drawing = draw(&committed("icsv_inv_1"), &template).unwrap();
+    let points = off_grid(&drawing.cell, grid);
+    assert!(!points.is_empty());
+    assert!(points.iter().any(|point| point.y == 1361), "{points:?}");
+    assert!(points.iter().all(|point| point.x % grid == 0), "{points:?}");
+}
+
+#[test]
+fn pin_labels_lie_inside_their_pins() {
+    let template = template();
+    for name in ["icsv_inv_1", "icsv_tap"] {
+        let drawing = draw(&committed(name), &template).unwrap();
+        for pin in &drawing.pins {
+            let label = drawing
+                .cell
+                .labels
+                .iter()
+                .find(|label| label.text == pin.name)
+                .unwrap_or_else(|| panic!("{name}: pin {} has no label", pin.name));
+            assert!(
+                pin.rect.contains_point(label.at),
+                "{name}: label {} at {:?} outside {:?}",
+                pin.name,
+                label.at,
+                pin.rect
+            );
+        }
+    }
+}
+
+#[test]
+fn tap_diffusion_and_implants_follow_the_template() {
+    let template = template();
+    let layers = kit().layers;
+    let drawing = draw(&committed("icsv_tap"), &template).unwrap();
+    assert_eq!(
+        spans(&rects_on(&drawing, layers.tap)),
+        [
+            (template.ptap_bottom, template.ptap_top),
+            (template.ntap_bottom, template.ntap_top)
+        ]
+    );
+    assert_eq!(
+        spans(&rects_on(&drawing, layers.psdm)),
+        [
+            (template.rail_band_nsdm_top, template.tap_psdm_top),
+            (template.rail_band_psdm_bottom, template.psdm_top)
+        ]
+    );
+    assert_eq!(
+        spans(&rects_on(&drawing, layers.nsdm)),
+        [
+            (template.nsdm_bottom, template.rail_band_nsdm_top),
+            (template.tap_nsdm_bottom, template.rail_band_psdm_bottom)
+        ]
+    );
+    for rect in rects_on(&drawing, layers.psdm)
+        .into_iter()
+        .chain(rects_on(&drawing, layers.nsdm))
+    {
+        assert_eq!((rect.left, rect.right), (0, drawing.width), "{rect:?}");
+    }
+}
+
+#[test]
+fn inverter_width_is_its_sites() {
+    let template = template();
+    let spec = committed("icsv_inv_1");
+    let drawing = draw(&spec, &template).unwrap();
+    let width = spec.sites * template.site_width;
+    assert_eq!(drawing.width, width);
+    assert_eq!(
+        rects_on(&drawing, kit().layers.boundary),
+        [Rect::new(0, 0, width, template.row_height)]
+    );
+}
+
+#[test]
+fn inverter_pins_hold_a_landing_on_both_track_grids() {
+    let template = template();
+    let mcon = kit().rules.mcon;
+    let drawing = draw(&committed("icsv_inv_1"), &template).unwrap();
+    for name in ["A", "Y"] {
+        let shape = pin(&drawing, name);
+        assert!(
+            track_landing(shape, &template, mcon).is_some(),
+            "{name} at {shape:?} holds no landing"
+        );
+    }
+}
+
+#[test]
+fn nfet_too_wide_for_its_band_fails() {
+    let text = replaced(
+        &library_text(),
+        "nfet = { width = 0.74",
+        "nfet = { width = 0.90",
+    );
+    let spec = spec(&parse_library(&text).unwrap(), "icsv_inv_1");
+    let error = draw(&spec, &template()).unwrap_err();
+    assert!(
+        error.contains("icsv_inv_1") && error.contains("nfet"),
+        "{error}"
+    );
+}
+
+#[test]
+fn pfet_too_wide_for_its_band_fails() {
+    let text = replaced(
+        &library_text(),
+        "pfet = { width = 1.12",
+        "pfet = { width = 1.30",
+    );
+    let spec = spec(&parse_library(&text).unwrap(), "icsv_inv_1");
+    let error = draw(&spec, &template()).unwrap_err();
+    assert!(
+        error.contains("icsv_inv_1") && error.contains("pfet"),
+        "{error}"
+    );
+}
+
+#[test]
+fn devices_filling_their_bands_draw_and_one_grid_step_more_fails() {
+    let template = template();
+    let grid = kit().rules.grid;
+    let bands = [
+        (
+            "nfet = { width = 0.74",
+            "nfet",
+            template.ndiff_top - template.ndiff_bottom,
+        ),
+        (
+            "pfet = { width = 1.12",
+            "pfet",
+            template.pdiff_top - template.pdiff_bottom,
+        ),
+    ];
+    for (old, device, band) in bands {
+        for (width, fits) in [(band, true), (band + grid, false)] {
+            let new = format!("{device} = {{ width = {:.3}", width as f64 / 1000.0);
+            let text = replaced(&library_text(), old, &new);
+            let spec = spec(&parse_library(&text).unwrap(), "icsv_inv_1");
+            let result = draw(&spec, &template);
+            assert_eq!(
+                result.is_ok(),
+                fits,
+                "{device} of {width} nm: {:?}",
+                result.err()
+            );
+        }
+    }
+}
+
+#[test]
+fn abstract_lists_pins_rails_and_obstructions() {
+    let template = template();
+    let layers = kit().layers;
+    for name in ["icsv_inv_1", "icsv_tap"] {
+        let spec = committed(name);
+        let drawing = draw(&spec, &template).unwrap();
+        let lef = abstract_of(&spec, &drawing, &template).unwrap();
+
+        // Check pin order and rail shapes
+        let pins: Vec<&str> = lef.pins.iter().map(|pin| pin.name.as_str()).collect();
+        let expected: Vec<&str> = spec
+            .ports
+            .iter()
+            .map(String::as_str)
+            .filter(|port| *port != "VNB" && *port != "VPB")
+            .collect();
+        assert_eq!(pins, expected, "{name}");
+        for pin in &lef.pins {
+            let rail = pin.name == "VGND" || pin.name == "VPWR";
+            let shape = pin.shape.as_deref();
+            assert_eq!(shape, rail.then_some("ABUTMENT"), "{name} {}", pin.name);
+        }
+
+        // Find li1 drawn without a pin purpose
+        let pin_shapes = rects_on(&drawing, layers.li_pin);
+        let wires: Vec<Rect> = rects_on(&drawing, layers.li)
+            .into_iter()
+            .filter(|rect| !pin_shapes.contains(rect))
+            .collect();
+        assert!(!wires.is_empty(), "{name}");
+        let li1_obstructions: Vec<Rect> = lef
+            .obstructions
+            .iter()
+            .filter(|(layer, _)| layer == "li1")
+            .map(|(_, rect)| *rect)
+            .collect();
+        for wire in &wires {
+            assert!(
+                li1_obstructions.contains(wire),
+                "{name}: {wire:?} not under OBS"
+            );
+        }
+        assert_eq!(li1_obstructions.len(), wires.len(), "{name}");
+    }
+    let inverter = committed("icsv_inv_1");
+    let drawing = draw(&inverter, &template).unwrap();
+    let lef = abstract_of(&inverter, &drawing, &template).unwrap();
+    let pins: Vec<&str> = lef.pins.iter().map(|pin| pin.name.as_str()).collect();
+    assert_eq!(pins, ["A", "VGND", "VPWR", "Y"]);
+}
