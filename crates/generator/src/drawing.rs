@@ -1,8 +1,9 @@
 // Cell drawing with its abstract
 
 use crate::layers::Layers;
-use formats::{Cell, GdsLayer};
-use geometry::{Point, Rect};
+use formats::{Cell, GdsLayer, Shape};
+use geometry::{Point, Rect, Region};
+use std::collections::BTreeMap;
 
 /// Routing layers as the LEF names them.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -102,5 +103,51 @@ impl Drawing {
     pub fn body_label(&mut self, name: &str, label: GdsLayer, pin: GdsLayer, at: Point, size: i64) {
         self.rect(pin, Rect::centred(at, size, size));
         self.cell.add_label(label, name, at);
+    }
+}
+
+impl Drawing {
+    /// The cell with each layer merged into outlines, as it is written to GDS.
+    pub fn merged(&self) -> Result<Cell, String> {
+        let mut regions: BTreeMap<GdsLayer, Vec<Rect>> = BTreeMap::new();
+        for (layer, shape) in &self.cell.shapes {
+            match shape {
+                Shape::Rect(rect) => regions.entry(*layer).or_default().push(*rect),
+                Shape::Polygon(_) => {
+                    return Err(format!(
+                        "{}: only rectangles are drawn on {layer}",
+                        self.cell.name
+                    ))
+                }
+            }
+        }
+
+        // Refuse counter-doping before anything is written
+        let implant =
+            |layer: GdsLayer| Region::from_rects(regions.get(&layer).cloned().unwrap_or_default());
+        let overlap = implant(self.layers.nsdm).intersection(&implant(self.layers.psdm));
+        if let Some(place) = overlap.bbox() {
+            return Err(format!(
+                "{}: nsdm and psdm overlap at {place:?}",
+                self.cell.name
+            ));
+        }
+
+        // Merge each layer; a hole would be filled by a plain GDS boundary, so it stops the generator
+        let mut merged = Cell::new(&self.cell.name);
+        for (layer, rects) in regions {
+            for outline in Region::from_rects(rects).polygons() {
+                if !outline.is_counter_clockwise() {
+                    return Err(format!("{}: {layer} encloses a hole", self.cell.name));
+                }
+                let shape = match outline.bbox() {
+                    Some(bbox) if outline.points.len() == 4 => Shape::Rect(bbox),
+                    _ => Shape::Polygon(outline.points),
+                };
+                merged.shapes.push((layer, shape));
+            }
+        }
+        merged.labels = self.cell.labels.clone();
+        Ok(merged)
     }
 }

@@ -83,8 +83,9 @@ fn run() -> Result<(), String> {
     for spec in &cells {
         eprintln!("icsv-gen: drawing {}", spec.name);
         let drawing = generator::draw(spec, &template, &rules, layers)?;
+        let cell = drawing.merged()?;
         let gds_path = gds_folder.join(format!("{}.gds", spec.name));
-        formats::write_gds(&gds_path, "icsv", std::slice::from_ref(&drawing.cell))
+        formats::write_gds(&gds_path, "icsv", std::slice::from_ref(&cell))
             .map_err(|error| error.to_string())?;
         let lef = abstract_of(spec, &drawing, &template)?;
         let text = formats::lef_text(&[lef], &[]).map_err(|error| error.to_string())?;
@@ -92,7 +93,7 @@ fn run() -> Result<(), String> {
             &lef_folder.join(format!("{}.lef", spec.name)),
             &format!("{HEADER}{text}"),
         )?;
-        drawn.push(drawing.cell);
+        drawn.push(cell);
     }
 
     // Write the site and the merged library

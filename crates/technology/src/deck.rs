@@ -31,18 +31,6 @@ const MEASURES: [&str; 8] = [
     "enclosed",
 ];
 
-const DRC_MEASURES: [&str; 9] = [
-    "width",
-    "space",
-    "notch",
-    "isolated",
-    "separation",
-    "overlap",
-    "enclosing",
-    "enclosed",
-    "length",
-];
-
 impl KlayoutDeck {
     /// Read and parse a deck.
     pub fn read(path: &Path) -> Result<KlayoutDeck, TechError> {
@@ -426,7 +414,7 @@ fn drc_comparison(text: &str) -> Option<(String, String)> {
         .find(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
         .unwrap_or(text.len());
     let measure = &text[..measure_end];
-    if !DRC_MEASURES.contains(&measure) {
+    if !MEASURES.contains(&measure) && measure != "length" {
         return None;
     }
     let mut rest = text[measure_end..].trim_start();
