@@ -104,6 +104,23 @@ struct Scanner {
     depth: i64,
 }
 
+impl Scanner {
+    /// Steps over one character inside a string; false when the scanner is outside any string.
+    fn within_string(&mut self, character: char) -> bool {
+        let Some(quote) = self.quote else {
+            return false;
+        };
+        if self.escaped {
+            self.escaped = false;
+        } else if character == '\\' {
+            self.escaped = true;
+        } else if character == quote {
+            self.quote = None;
+        }
+        true
+    }
+}
+
 // Split the deck into statements
 //
 // A statement runs on while a bracket or string is open, after a line that ends in `\`,
@@ -176,14 +193,7 @@ fn garbled_line(origin: &str, line: usize, reason: String, text: &str) -> TechEr
 // Cut a line at a comment, tracking strings and brackets
 fn strip_comment<'a>(line: &'a str, scanner: &mut Scanner) -> Result<&'a str, String> {
     for (position, character) in line.char_indices() {
-        if let Some(quote) = scanner.quote {
-            if scanner.escaped {
-                scanner.escaped = false;
-            } else if character == '\\' {
-                scanner.escaped = true;
-            } else if character == quote {
-                scanner.quote = None;
-            }
+        if scanner.within_string(character) {
             continue;
         }
         match character {
@@ -270,14 +280,7 @@ fn split_arguments(text: &str) -> Vec<String> {
     let mut current = String::new();
     let mut scanner = Scanner::default();
     for character in text.chars() {
-        if let Some(quote) = scanner.quote {
-            if scanner.escaped {
-                scanner.escaped = false;
-            } else if character == '\\' {
-                scanner.escaped = true;
-            } else if character == quote {
-                scanner.quote = None;
-            }
+        if scanner.within_string(character) {
             current.push(character);
             continue;
         }
