@@ -9,7 +9,7 @@ cause and its place.
 icsieve is proved on icsv, a small cell library that this project draws itself with `icsv-gen`, a generator that
 uses the same geometry code. Every icsv cell is rebuilt from source and signed off with `signoff` on each landing.
 
-This release holds the foundation and the first two cells, icsv_inv_1 and icsv_tap. The icsieve commands are not
+So far the project holds the foundation and the first two cells, icsv_inv_1 and icsv_tap. The icsieve commands are not
 written yet. `signoff/pending` lists every cell, command, view and fault that is still to come.
 
 ## Getting started
