@@ -104,9 +104,7 @@ impl Drawing {
         self.rect(pin, Rect::centred(at, size, size));
         self.cell.add_label(label, name, at);
     }
-}
 
-impl Drawing {
     /// The cell with each layer merged into outlines, as it is written to GDS.
     pub fn merged(&self) -> Result<Cell, String> {
         let mut regions: BTreeMap<GdsLayer, Vec<Rect>> = BTreeMap::new();

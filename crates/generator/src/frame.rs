@@ -77,6 +77,7 @@ pub fn logic_implants(drawing: &mut Drawing, template: &Template) {
 pub fn body_labels(drawing: &mut Drawing, template: &Template, rules: &Rules) {
     let layers = drawing.layers;
     let centre = drawing.width / 2;
+
     // Place both labels on the rail centre lines, where no diffusion lies
     let well = Point::new(centre, template.row_height);
     let substrate = Point::new(centre, 0);

@@ -67,6 +67,24 @@ pub fn draw(
             spec.name, pfet.width
         ));
     }
+
+    // Hold the template's contact row and nwell to the kit's rules
+    let contact_top = template.gate_contact_bottom + rules.licon;
+    let contact_clearance = (template.gate_contact_bottom - ndiff.1).min(pdiff.0 - contact_top);
+    if contact_clearance < rules.poly_contact_to_diff {
+        return Err(format!(
+            "{}: gate contact row is {contact_clearance} nm from a diffusion",
+            spec.name
+        ));
+    }
+    let well = width + 2 * template.nwell_overhang;
+    let needed = rules.well_width(diff_right - diff_left, rules.nwell_pdiff_enclosure);
+    if well < needed || pdiff.0 - template.nwell_bottom < rules.nwell_pdiff_enclosure {
+        return Err(format!(
+            "{}: nwell of {well} nm does not hold the pfet, which needs {needed} nm",
+            spec.name
+        ));
+    }
     drawing.rect(
         layers.diff,
         Rect::new(diff_left, ndiff.0, diff_right, ndiff.1),

@@ -22,11 +22,10 @@ pub struct Rules {
     pub npc_space: i64,
     pub diff_space: i64,
     pub nwell_width: i64,
-    pub li_width: i64,
+    pub nwell_pdiff_enclosure: i64,
     pub li_space: i64,
     pub li_licon_end_enclosure: i64,
     pub mcon: i64,
-    pub met1_mcon_end_enclosure: i64,
 }
 
 impl Rules {
@@ -57,11 +56,10 @@ impl Rules {
             npc_space: deck.rule_nm("npc.2").map_err(|error| error.to_string())?,
             diff_space: rule("diff/tap.3")?,
             nwell_width: rule("nwell.1")?,
-            li_width: rule("li.1")?,
+            nwell_pdiff_enclosure: rule("diff/tap.8")?,
             li_space: rule("li.3")?,
             li_licon_end_enclosure: rule("li.5")?,
             mcon: rule("mcon.1")?,
-            met1_mcon_end_enclosure: rule("met1.5")?,
         })
     }
 

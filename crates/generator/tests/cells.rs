@@ -363,3 +363,37 @@ fn abstract_lists_pins_rails_and_obstructions() {
     let pins: Vec<&str> = lef.pins.iter().map(|pin| pin.name.as_str()).collect();
     assert_eq!(pins, ["A", "VGND", "VPWR", "Y"]);
 }
+
+fn inverter_with(old: &str, new: &str) -> Result<Drawing, String> {
+    let template = Template::parse(&replaced(&template_text(), old, new)).unwrap();
+    draw(&committed("icsv_inv_1"), &template)
+}
+
+#[test]
+fn gate_contact_row_keeps_licon_14_to_both_diffusions() {
+    // The nfet ends at 1.170 and the pfet starts at 1.830, so the 0.170 contact row may sit from 1.360 to 1.470
+    for bottom in ["1.360", "1.470"] {
+        let line = format!("gate_contact_bottom = {bottom}");
+        assert!(
+            inverter_with("gate_contact_bottom = 1.360", &line).is_ok(),
+            "{line}"
+        );
+    }
+    for bottom in ["1.355", "1.475"] {
+        let line = format!("gate_contact_bottom = {bottom}");
+        let error = inverter_with("gate_contact_bottom = 1.360", &line).unwrap_err();
+        assert!(error.contains("gate contact row"), "{line}: {error}");
+    }
+}
+
+#[test]
+fn nwell_must_hold_the_pfet() {
+    assert!(inverter_with("[nwell]\nbottom = 1.650", "[nwell]\nbottom = 1.650").is_ok());
+    let error = inverter_with("[nwell]\nbottom = 1.650", "[nwell]\nbottom = 1.655").unwrap_err();
+    assert!(error.contains("nwell"), "{error}");
+
+    // A 0.680 um active with 0.180 um enclosure needs 1.040 um, reached at an overhang of -0.200
+    assert!(inverter_with("overhang = 0.190", "overhang = -0.200").is_ok());
+    let error = inverter_with("overhang = 0.190", "overhang = -0.205").unwrap_err();
+    assert!(error.contains("nwell"), "{error}");
+}
