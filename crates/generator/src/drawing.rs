@@ -99,6 +99,18 @@ impl Drawing {
         });
     }
 
+    /// Draws one more shape of a pin that is already labelled.
+    pub fn pin_part(&mut self, name: &str, metal: Metal, rect: Rect) {
+        let (drawn, pin, _) = self.metal_layers(metal);
+        self.rect(drawn, rect);
+        self.rect(pin, rect);
+        self.pins.push(PinShape {
+            name: name.to_string(),
+            metal,
+            rect,
+        });
+    }
+
     /// Labels a well or the substrate, with a small pin shape under the label.
     pub fn body_label(&mut self, name: &str, label: GdsLayer, pin: GdsLayer, at: Point, size: i64) {
         self.rect(pin, Rect::centred(at, size, size));

@@ -2,6 +2,7 @@
 
 use crate::drawing::{Drawing, Metal};
 use crate::layers::Layers;
+use crate::library::{CellSpec, Device};
 use crate::rules::Rules;
 use crate::template::Template;
 use geometry::{Point, Rect};
@@ -57,6 +58,64 @@ pub fn frame(
         Rect::new(0, template.rail_band_psdm_bottom, width, template.psdm_top),
     );
     drawing
+}
+
+/// A vertical span, bottom and top, in nanometres.
+pub type Band = (i64, i64);
+
+/// Starts a logic cell with its frame, its implants and the labels of its body terminals.
+pub fn logic_frame(spec: &CellSpec, template: &Template, rules: &Rules, layers: Layers) -> Drawing {
+    let mut drawing = frame(&spec.name, spec.sites, template, rules, layers);
+    logic_implants(&mut drawing, template);
+    body_labels(&mut drawing, template, rules);
+    drawing
+}
+
+/// The nfet band, against the top of its template band, and the pfet band, against the bottom of its,
+/// so that both devices stand next to the gate contact row.
+pub fn device_bands(
+    spec: &CellSpec,
+    nfet: Device,
+    pfet: Device,
+    template: &Template,
+) -> Result<(Band, Band), String> {
+    let ndiff = (template.ndiff_top - nfet.width, template.ndiff_top);
+    let pdiff = (template.pdiff_bottom, template.pdiff_bottom + pfet.width);
+    if ndiff.0 < template.ndiff_bottom {
+        return Err(format!(
+            "{}: nfet of {} nm does not fit its band",
+            spec.name, nfet.width
+        ));
+    }
+    if pdiff.1 > template.pdiff_top {
+        return Err(format!(
+            "{}: pfet of {} nm does not fit its band",
+            spec.name, pfet.width
+        ));
+    }
+    if nfet.length != pfet.length {
+        return Err(format!("{}: nfet and pfet lengths differ", spec.name));
+    }
+    Ok((ndiff, pdiff))
+}
+
+/// Refuses a template whose gate contact row comes within licon.14 of either device band.
+pub fn check_contact_row(
+    spec: &CellSpec,
+    ndiff: Band,
+    pdiff: Band,
+    template: &Template,
+    rules: &Rules,
+) -> Result<(), String> {
+    let contact_top = template.gate_contact_bottom + rules.licon;
+    let clearance = (template.gate_contact_bottom - ndiff.1).min(pdiff.0 - contact_top);
+    if clearance < rules.poly_contact_to_diff {
+        return Err(format!(
+            "{}: gate contact row is {clearance} nm from a diffusion, where licon.14 needs {} nm",
+            spec.name, rules.poly_contact_to_diff
+        ));
+    }
+    Ok(())
 }
 
 /// Fills the implants of a logic cell: nsdm up to the nwell edge and psdm above it.

@@ -1,7 +1,7 @@
 // Inverter family
 
 use crate::drawing::{Drawing, Metal};
-use crate::frame::{body_labels, contact_stack, frame, logic_implants};
+use crate::frame::{check_contact_row, contact_stack, device_bands, logic_frame};
 use crate::layers::Layers;
 use crate::library::CellSpec;
 use crate::rules::Rules;
@@ -26,13 +26,10 @@ pub fn draw(
         .outputs
         .first()
         .ok_or_else(|| format!("{} has no output", spec.name))?;
-    if nfet.length != pfet.length {
-        return Err(format!("{}: nfet and pfet lengths differ", spec.name));
-    }
+    let (ndiff, pdiff) = device_bands(spec, nfet, pfet, template)?;
+    check_contact_row(spec, ndiff, pdiff, template, rules)?;
 
-    let mut drawing = frame(&spec.name, spec.sites, template, rules, layers);
-    logic_implants(&mut drawing, template);
-    body_labels(&mut drawing, template, rules);
+    let mut drawing = logic_frame(spec, template, rules, layers);
     let width = drawing.width;
     let height = drawing.height;
 
@@ -52,31 +49,7 @@ pub fn draw(
         gate.0 - rules.contact_to_gate,
     );
 
-    // Place the devices against the gate contact row
-    let ndiff = (template.ndiff_top - nfet.width, template.ndiff_top);
-    let pdiff = (template.pdiff_bottom, template.pdiff_bottom + pfet.width);
-    if ndiff.0 < template.ndiff_bottom {
-        return Err(format!(
-            "{}: nfet of {} nm does not fit its band",
-            spec.name, nfet.width
-        ));
-    }
-    if pdiff.1 > template.pdiff_top {
-        return Err(format!(
-            "{}: pfet of {} nm does not fit its band",
-            spec.name, pfet.width
-        ));
-    }
-
-    // Hold the template's contact row and nwell to the kit's rules
-    let contact_top = template.gate_contact_bottom + rules.licon;
-    let contact_clearance = (template.gate_contact_bottom - ndiff.1).min(pdiff.0 - contact_top);
-    if contact_clearance < rules.poly_contact_to_diff {
-        return Err(format!(
-            "{}: gate contact row is {contact_clearance} nm from a diffusion",
-            spec.name
-        ));
-    }
+    // Hold the nwell to the kit's rules
     let well = width + 2 * template.nwell_overhang;
     let needed = rules.well_width(diff_right - diff_left, rules.nwell_pdiff_enclosure);
     if well < needed || pdiff.0 - template.nwell_bottom < rules.nwell_pdiff_enclosure {
@@ -126,7 +99,7 @@ pub fn draw(
     drawing.wire(Metal::Li1, Rect::new(source.0, p_li.0, source.1, height));
 
     // Join the drains on the output's track
-    let output_track = nearest_track(drain, template);
+    let output_track = template.li1_track_near((drain.0 + drain.1) / 2);
     let output_left = drain.0.min(output_track - rules.mcon / 2);
     let output_right = drain.1.max(output_track + rules.mcon / 2);
     if output_right > width {
@@ -170,7 +143,7 @@ pub fn draw(
 
     // Spread the input pin from the contact to a met1 track crossing
     let input_track = template.li1_offset;
-    let landing_y = nearest_met1_track(contact.centre().y, template);
+    let landing_y = template.met1_track_near(contact.centre().y);
     let landing = Rect::centred(Point::new(input_track, landing_y), rules.mcon, rules.mcon);
     let pad = landing.bounding(&Rect::new(
         contact.left,
@@ -187,17 +160,4 @@ pub fn draw(
     }
     drawing.pin(input, Metal::Li1, pad);
     Ok(drawing)
-}
-
-/// The li1 track nearest the centre of a column.
-fn nearest_track(column: (i64, i64), template: &Template) -> i64 {
-    let centre = (column.0 + column.1) / 2;
-    let index = ((centre - template.li1_offset) as f64 / template.li1_pitch as f64).round() as i64;
-    template.li1_offset + index * template.li1_pitch
-}
-
-/// The met1 track nearest a height.
-fn nearest_met1_track(y: i64, template: &Template) -> i64 {
-    let index = ((y - template.met1_offset) as f64 / template.met1_pitch as f64).round() as i64;
-    template.met1_offset + index * template.met1_pitch
 }

@@ -1,14 +1,18 @@
 // icsv cell generator
 
 pub mod abstracts;
+pub mod aoi;
 pub mod drawing;
 pub mod frame;
+pub mod gates;
 pub mod inverter;
 pub mod layers;
 pub mod library;
+pub mod nand;
 pub mod rules;
 pub mod tap;
 pub mod template;
+pub mod tie;
 
 use drawing::Drawing;
 use layers::Layers;
@@ -25,6 +29,9 @@ pub fn draw(
 ) -> Result<Drawing, String> {
     match spec.family {
         Family::Inverter => inverter::draw(spec, template, rules, layers),
+        Family::Nand => nand::draw(spec, template, rules, layers),
+        Family::AndOrInvert => aoi::draw(spec, template, rules, layers),
+        Family::Tie => tie::draw(spec, template, rules, layers),
         Family::Tap => tap::draw(spec, template, rules, layers),
     }
 }

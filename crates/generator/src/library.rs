@@ -22,6 +22,7 @@ struct RawCell {
     function: String,
     nfet: Option<RawDevice>,
     pfet: Option<RawDevice>,
+    b1_nfet: Option<RawDevice>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -41,6 +42,9 @@ pub struct Device {
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Family {
     Inverter,
+    Nand,
+    AndOrInvert,
+    Tie,
     Tap,
 }
 
@@ -55,6 +59,7 @@ pub struct CellSpec {
     pub function: String,
     pub nfet: Option<Device>,
     pub pfet: Option<Device>,
+    pub b1_nfet: Option<Device>,
 }
 
 impl CellSpec {
@@ -75,6 +80,11 @@ impl CellSpec {
     pub fn pfet(&self) -> Result<Device, String> {
         self.pfet
             .ok_or_else(|| format!("{} has no pfet size", self.name))
+    }
+
+    pub fn b1_nfet(&self) -> Result<Device, String> {
+        self.b1_nfet
+            .ok_or_else(|| format!("{} has no b1_nfet size", self.name))
     }
 }
 
@@ -100,6 +110,9 @@ pub fn parse_library(text: &str) -> Result<Vec<CellSpec>, String> {
     for cell in raw.cell {
         let family = match cell.family.as_str() {
             "inverter" => Family::Inverter,
+            "nand" => Family::Nand,
+            "aoi21" => Family::AndOrInvert,
+            "tie" => Family::Tie,
             "tap" => Family::Tap,
             other => return Err(format!("{}: unknown family {other}", cell.name)),
         };
@@ -121,6 +134,7 @@ pub fn parse_library(text: &str) -> Result<Vec<CellSpec>, String> {
             function: cell.function,
             nfet: device(cell.nfet)?,
             pfet: device(cell.pfet)?,
+            b1_nfet: device(cell.b1_nfet)?,
         });
     }
     if cells.is_empty() {

@@ -9,6 +9,7 @@ pub struct Rules {
     pub poly_width: i64,
     pub poly_space: i64,
     pub poly_overhang: i64,
+    pub poly_diff_space: i64,
     pub licon: i64,
     pub licon_space: i64,
     pub diff_licon_enclosure: i64,
@@ -23,6 +24,7 @@ pub struct Rules {
     pub diff_space: i64,
     pub nwell_width: i64,
     pub nwell_pdiff_enclosure: i64,
+    pub li_width: i64,
     pub li_space: i64,
     pub li_licon_end_enclosure: i64,
     pub mcon: i64,
@@ -38,6 +40,7 @@ impl Rules {
             poly_overhang: tech
                 .rule_with_message("poly.8", "poly overhang of transistor")
                 .map_err(|error| error.to_string())?,
+            poly_diff_space: rule("poly.4")?,
             licon: rule("licon.1")?,
             licon_space: rule("licon.2")?,
             diff_licon_enclosure: rule("licon.5a")?,
@@ -57,6 +60,9 @@ impl Rules {
             diff_space: rule("diff/tap.3")?,
             nwell_width: rule("nwell.1")?,
             nwell_pdiff_enclosure: rule("diff/tap.8")?,
+            li_width: tech
+                .rule_with_message("li.1", "Local interconnect width")
+                .map_err(|error| error.to_string())?,
             li_space: rule("li.3")?,
             li_licon_end_enclosure: rule("li.5")?,
             mcon: rule("mcon.1")?,

@@ -206,4 +206,22 @@ impl Template {
     pub fn rail_centres(&self) -> [(&'static str, i64); 2] {
         [("VGND", 0), ("VPWR", self.row_height)]
     }
+
+    /// The vertical li1 track nearest a position.
+    pub fn li1_track_near(&self, x: i64) -> i64 {
+        let index = ((x - self.li1_offset) as f64 / self.li1_pitch as f64).round() as i64;
+        self.li1_offset + index * self.li1_pitch
+    }
+
+    /// The horizontal met1 track nearest a height.
+    pub fn met1_track_near(&self, y: i64) -> i64 {
+        let index = ((y - self.met1_offset) as f64 / self.met1_pitch as f64).round() as i64;
+        self.met1_offset + index * self.met1_pitch
+    }
+
+    /// Top of the VGND rail's li1 and bottom of the VPWR rail's li1.
+    pub fn rail_li1_edges(&self) -> (i64, i64) {
+        let half = self.rail_width / 2;
+        (half, self.row_height - half)
+    }
 }

@@ -7,7 +7,7 @@ use generator::layers::Layers;
 use generator::library::{parse_library, CellSpec};
 use generator::rules::Rules;
 use generator::template::Template;
-use geometry::{Point, Rect};
+use geometry::{Point, Rect, Region};
 use std::path::PathBuf;
 use std::sync::OnceLock;
 use technology::{KlayoutDeck, MagicTech};
@@ -65,6 +65,17 @@ fn committed(name: &str) -> CellSpec {
     spec(&parse_library(&library_text()).unwrap(), name)
 }
 
+fn every_cell() -> Vec<CellSpec> {
+    parse_library(&library_text()).unwrap()
+}
+
+fn logic_cells() -> Vec<CellSpec> {
+    every_cell()
+        .into_iter()
+        .filter(|cell| !cell.outputs.is_empty())
+        .collect()
+}
+
 fn draw(spec: &CellSpec, template: &Template) -> Result<Drawing, String> {
     let kit = kit();
     generator::draw(spec, template, &kit.rules, kit.layers)
@@ -108,6 +119,15 @@ fn spans(rects: &[Rect]) -> Vec<(i64, i64)> {
     spans
 }
 
+fn pin_shapes(drawing: &Drawing, name: &str) -> Vec<Rect> {
+    drawing
+        .pins
+        .iter()
+        .filter(|pin| pin.name == name)
+        .map(|pin| pin.rect)
+        .collect()
+}
+
 fn pin(drawing: &Drawing, name: &str) -> Rect {
     let shapes: Vec<Rect> = drawing
         .pins
@@ -140,13 +160,16 @@ fn track_landing(pin: Rect, template: &Template, mcon: i64) -> Option<Point> {
 }
 
 #[test]
-fn both_cells_lie_on_the_grid() {
+fn every_cell_lies_on_the_grid() {
     let template = template();
     let grid = kit().rules.grid;
     assert_eq!(grid, 5);
-    for name in ["icsv_inv_1", "icsv_tap"] {
-        let drawing = draw(&committed(name), &template).unwrap();
-        assert_eq!(off_grid(&drawing.cell, grid), [], "{name}");
+    for spec in every_cell() {
+        eprintln!("grid: {}", spec.name);
+        let drawing = draw(&spec, &template).unwrap();
+        assert_eq!(off_grid(&drawing.cell, grid), [], "{}", spec.name);
+        let merged = drawing.merged().unwrap();
+        assert_eq!(off_grid(&merged, grid), [], "{} merged", spec.name);
     }
 }
 
@@ -169,21 +192,30 @@ fn gate_contact_one_nanometre_off_is_reported_off_grid() {
 #[test]
 fn pin_labels_lie_inside_their_pins() {
     let template = template();
-    for name in ["icsv_inv_1", "icsv_tap"] {
-        let drawing = draw(&committed(name), &template).unwrap();
+    for spec in every_cell() {
+        let name = &spec.name;
+        let drawing = draw(&spec, &template).unwrap();
         for pin in &drawing.pins {
-            let label = drawing
+            let labels: Vec<_> = drawing
                 .cell
                 .labels
                 .iter()
-                .find(|label| label.text == pin.name)
-                .unwrap_or_else(|| panic!("{name}: pin {} has no label", pin.name));
-            assert!(
-                pin.rect.contains_point(label.at),
-                "{name}: label {} at {:?} outside {:?}",
+                .filter(|label| label.text == pin.name)
+                .collect();
+            assert_eq!(
+                labels.len(),
+                1,
+                "{name}: pin {} has {} labels",
                 pin.name,
-                label.at,
-                pin.rect
+                labels.len()
+            );
+            let at = labels[0].at;
+            assert!(
+                pin_shapes(&drawing, &pin.name)
+                    .iter()
+                    .any(|shape| shape.contains_point(at)),
+                "{name}: label {} at {at:?} lies outside its pin",
+                pin.name
             );
         }
     }
@@ -224,30 +256,47 @@ fn tap_diffusion_and_implants_follow_the_template() {
 }
 
 #[test]
-fn inverter_width_is_its_sites() {
+fn every_width_is_its_sites() {
     let template = template();
-    let spec = committed("icsv_inv_1");
-    let drawing = draw(&spec, &template).unwrap();
-    let width = spec.sites * template.site_width;
-    assert_eq!(drawing.width, width);
-    assert_eq!(
-        rects_on(&drawing, kit().layers.boundary),
-        [Rect::new(0, 0, width, template.row_height)]
-    );
+    for spec in every_cell() {
+        let drawing = draw(&spec, &template).unwrap();
+        let width = spec.sites * template.site_width;
+        assert_eq!(drawing.width, width, "{}", spec.name);
+        assert_eq!(
+            rects_on(&drawing, kit().layers.boundary),
+            [Rect::new(0, 0, width, template.row_height)],
+            "{}",
+            spec.name
+        );
+    }
 }
 
 #[test]
-fn inverter_pins_hold_a_landing_on_both_track_grids() {
+fn every_signal_pin_holds_a_landing_on_both_track_grids() {
+    let template = template();
+    let mcon = kit().rules.mcon;
+    for spec in logic_cells() {
+        let drawing = draw(&spec, &template).unwrap();
+        for name in spec.inputs.iter().chain(&spec.outputs) {
+            let shapes = pin_shapes(&drawing, name);
+            assert!(
+                shapes
+                    .iter()
+                    .any(|shape| track_landing(*shape, &template, mcon).is_some()),
+                "{} {name} at {shapes:?} holds no landing",
+                spec.name
+            );
+        }
+    }
+}
+
+#[test]
+fn inverter_input_lands_on_the_first_track() {
     let template = template();
     let mcon = kit().rules.mcon;
     let drawing = draw(&committed("icsv_inv_1"), &template).unwrap();
-    for name in ["A", "Y"] {
-        let shape = pin(&drawing, name);
-        assert!(
-            track_landing(shape, &template, mcon).is_some(),
-            "{name} at {shape:?} holds no landing"
-        );
-    }
+    let landing = track_landing(pin(&drawing, "A"), &template, mcon).unwrap();
+    assert_eq!(landing, Point::new(240, 1295));
 }
 
 #[test]
@@ -316,8 +365,8 @@ fn devices_filling_their_bands_draw_and_one_grid_step_more_fails() {
 fn abstract_lists_pins_rails_and_obstructions() {
     let template = template();
     let layers = kit().layers;
-    for name in ["icsv_inv_1", "icsv_tap"] {
-        let spec = committed(name);
+    for spec in every_cell() {
+        let name = &spec.name;
         let drawing = draw(&spec, &template).unwrap();
         let lef = abstract_of(&spec, &drawing, &template).unwrap();
 
@@ -396,4 +445,151 @@ fn nwell_must_hold_the_pfet() {
     assert!(inverter_with("overhang = 0.190", "overhang = -0.200").is_ok());
     let error = inverter_with("overhang = 0.190", "overhang = -0.205").unwrap_err();
     assert!(error.contains("nwell"), "{error}");
+}
+
+/// Gate areas, where poly crosses diffusion, below or above the nwell edge, one rectangle a gate.
+fn gates(drawing: &Drawing, below_nwell: bool, template: &Template) -> Vec<Rect> {
+    let layers = kit().layers;
+    let poly = Region::from_rects(rects_on(drawing, layers.poly));
+    let diff = Region::from_rects(rects_on(drawing, layers.diff));
+
+    // Join the slabs of each gate, which a jog in the diffusion beside it splits
+    let mut gates: Vec<Rect> = Vec::new();
+    for slab in poly.intersection(&diff).rects() {
+        if (slab.top <= template.nwell_bottom) != below_nwell {
+            continue;
+        }
+        match gates.iter_mut().find(|gate| {
+            gate.left == slab.left && gate.right == slab.right && gate.top == slab.bottom
+        }) {
+            Some(gate) => gate.top = slab.top,
+            None => gates.push(slab),
+        }
+    }
+    gates
+}
+
+#[test]
+fn devices_are_drawn_at_their_listed_widths() {
+    let template = template();
+    let expected = [
+        ("icsv_nand2_1", vec![740, 740], vec![1120, 1120]),
+        ("icsv_aoi21_1", vec![360, 740, 740], vec![1120, 1120, 1120]),
+        ("icsv_conb_1", vec![360], vec![420]),
+    ];
+    for (name, nfets, pfets) in expected {
+        let drawing = draw(&committed(name), &template).unwrap();
+        let widths = |below| {
+            let mut gates = gates(&drawing, below, &template);
+            gates.sort_by_key(|gate| gate.left);
+            for gate in &gates {
+                assert_eq!(gate.width(), 150, "{name}: gate length at {gate:?}");
+            }
+            gates.iter().map(Rect::height).collect::<Vec<_>>()
+        };
+        assert_eq!(widths(true), nfets, "{name} nfets");
+        assert_eq!(widths(false), pfets, "{name} pfets");
+    }
+}
+
+#[test]
+fn gate_contacts_keep_clear_of_the_side_edges() {
+    // Half of npc.2 plus the npc grow, so that npc and poly heads clear a mirrored neighbour
+    let template = template();
+    let layers = kit().layers;
+    let inset = 235;
+    for spec in logic_cells() {
+        let drawing = draw(&spec, &template).unwrap();
+        let poly = Region::from_rects(rects_on(&drawing, layers.poly));
+        let diff = Region::from_rects(rects_on(&drawing, layers.diff));
+        let mut found = 0;
+        for contact in rects_on(&drawing, layers.licon) {
+            let on_poly = poly.covers(&Region::from_rect(contact));
+            let on_diff = !diff.intersection(&Region::from_rect(contact)).is_empty();
+            assert!(!(on_poly && on_diff), "{}: {contact:?} on both", spec.name);
+            if on_poly {
+                found += 1;
+                assert!(
+                    contact.left >= inset && contact.right <= drawing.width - inset,
+                    "{}: gate contact {contact:?}",
+                    spec.name
+                );
+            }
+        }
+        let gate_nets = if spec.inputs.is_empty() {
+            2
+        } else {
+            spec.inputs.len()
+        };
+        assert_eq!(found, gate_nets, "{}", spec.name);
+    }
+}
+
+fn drawn_with_row(name: &str, bottom: &str) -> Result<Drawing, String> {
+    let line = format!("gate_contact_bottom = {bottom}");
+    let text = replaced(&template_text(), "gate_contact_bottom = 1.360", &line);
+    draw(&committed(name), &Template::parse(&text).unwrap())
+}
+
+#[test]
+fn contact_row_limits_of_the_gates_with_pads() {
+    // licon.14 to the nfet sets the lowest row. Above 1.390 the input landing moves to the 1.665 track,
+    // which brings the pads within li.3 of the pfet contacts in the NAND and leaves no room for VPWR's in the AOI
+    let highest = [
+        ("icsv_nand2_1", "apart on li1"),
+        ("icsv_aoi21_1", "no contact fits"),
+    ];
+    for (name, cause) in highest {
+        for bottom in ["1.360", "1.390"] {
+            let result = drawn_with_row(name, bottom);
+            assert!(result.is_ok(), "{name} at {bottom}: {:?}", result.err());
+        }
+        let error = drawn_with_row(name, "1.355").unwrap_err();
+        assert!(error.contains("licon.14"), "{name}: {error}");
+        let error = drawn_with_row(name, "1.395").unwrap_err();
+        assert!(error.contains(cause), "{name}: {error}");
+    }
+}
+
+#[test]
+fn aoi21_b1_nfet_no_wider_than_the_a_nfets() {
+    let template = template();
+    let text = replaced(
+        &library_text(),
+        "b1_nfet = { width = 0.36",
+        "b1_nfet = { width = 0.745",
+    );
+    let error = draw(
+        &spec(&parse_library(&text).unwrap(), "icsv_aoi21_1"),
+        &template,
+    )
+    .unwrap_err();
+    assert!(error.contains("B1's nfet"), "{error}");
+
+    let text = replaced(
+        &library_text(),
+        "b1_nfet = { width = 0.36, length = 0.15 }\n",
+        "",
+    );
+    let error = draw(
+        &spec(&parse_library(&text).unwrap(), "icsv_aoi21_1"),
+        &template,
+    )
+    .unwrap_err();
+    assert!(error.contains("b1_nfet"), "{error}");
+}
+
+#[test]
+fn tie_needs_a_high_and_a_low_output() {
+    let text = replaced(
+        &library_text(),
+        "outputs = [\"HI\", \"LO\"]",
+        "outputs = [\"HI\"]",
+    );
+    let error = draw(
+        &spec(&parse_library(&text).unwrap(), "icsv_conb_1"),
+        &template(),
+    )
+    .unwrap_err();
+    assert!(error.contains("high and a low"), "{error}");
 }

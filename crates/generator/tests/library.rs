@@ -18,10 +18,31 @@ fn edited(old: &str, new: &str) -> String {
 fn committed_cell_list_parses() {
     let cells = read_library(&committed_path()).unwrap();
     let names: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
-    assert_eq!(names, ["icsv_inv_1", "icsv_tap"]);
-    assert_eq!(cells[0].family, Family::Inverter);
+    assert_eq!(
+        names,
+        [
+            "icsv_inv_1",
+            "icsv_nand2_1",
+            "icsv_aoi21_1",
+            "icsv_conb_1",
+            "icsv_tap"
+        ]
+    );
+    let families: Vec<Family> = cells.iter().map(|cell| cell.family).collect();
+    assert_eq!(
+        families,
+        [
+            Family::Inverter,
+            Family::Nand,
+            Family::AndOrInvert,
+            Family::Tie,
+            Family::Tap
+        ]
+    );
     assert_eq!(cells[0].nfet.unwrap().width, 740);
-    assert_eq!(cells[1].family, Family::Tap);
+    assert_eq!(cells[2].b1_nfet.unwrap().width, 360);
+    assert_eq!(cells[3].nfet.unwrap().width, 360);
+    assert_eq!(cells[3].pfet.unwrap().width, 420);
 }
 
 #[test]

@@ -84,3 +84,10 @@ fn snap_negative_values_toward_their_directions() {
     assert_eq!(rules.snap_up(-1000), -1000);
     assert_eq!(rules.snap_down(-1000), -1000);
 }
+
+#[test]
+fn poly_to_diffusion_space_and_li1_width_match_their_messages() {
+    // The kit gives poly.4 as 0.075 um and li.1 as 0.17 um
+    assert_eq!(rules().poly_diff_space, 75);
+    assert_eq!(rules().li_width, 170);
+}
