@@ -2,7 +2,8 @@ Design review
 =============
 
 Rows 1 to 9 are the faults that the design review of the plan found, as its report "Design review of the
-architecture" gives them. Rows 10 and 11 are cases found later by reading the plan and the specification. Each row
+architecture" gives them. Rows 10 and 11 are cases found later by reading the plan and the specification, and
+row 12 was found while drawing icsv_aoi21_1. Each row
 is a failing case with the fix that the plan took, and the test or run that covers it. A row whose cover names a
 later issue is not covered yet, and its part stands in ``signoff/pending``.
 
@@ -70,7 +71,9 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - blocks the release
      - Gate contacts go on poly heads jogged over cut-short end contacts, at two heights, and each input pin
        reaches a met1 track crossing at an li1 track.
-     - sign-off ``drc`` and ``lvs`` on icsv_nand2_1 and icsv_aoi21_1 (the central cells issue)
+     - sign-off ``drc``, ``lvs``, ``lef`` and ``abutment`` on icsv_nand2_1 and icsv_aoi21_1 within their locked
+       areas, all passing in ``signoff run signoff/icsv.toml`` on a clean clone of commit ccfdb34; the generator
+       tests that every signal pin holds a landing at a track crossing
    * - 9
      - Characterising the sky130_fd_sc_hd cells for the datasheets was left out of the CI budget, which would then
        take 59 to 64 minutes on 2 cores.
@@ -95,3 +98,13 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - ``abut`` stacks each pair at every whole-site offset at which the two cells overlap, in both X
        orientations, with a limit case that holds the fault in an inner site.
      - not built yet; the rule stands in the pending row of ``abut``
+   * - 12
+     - The plan puts gate contacts on poly heads over the inner contact columns. Between two gates at the 0.48 µm
+       pitch the poly is 0.33 µm apart, and a head of 0.27 µm (licon.1 plus licon.8 on both sides) centred there
+       leaves 0.03 µm to each gate, where poly.2 needs 0.21 µm. icsv_aoi21_1's A1 cannot be contacted that way.
+     - blocks the release
+     - Heads go over the end columns where a cell has them. A1's contact stands on its own gate, offset toward
+       its pad, with licon.8a at the top and bottom of its head, so that the head keeps poly.2 to A2's gate.
+       B1's narrow nfet leaves room above it, so B1's contact sits lower, and the output crosses the contact row
+       between B1 and A1. The generator refuses a head that comes within poly.2 of the next gate.
+     - sign-off ``drc`` and ``lvs`` on icsv_aoi21_1 in ``signoff run signoff/icsv.toml`` on commit ccfdb34

@@ -153,16 +153,19 @@ pub fn draw(
         n_contact.top,
     );
 
-    // Hold both poly contacts clear of the other device
-    for (contact, diffusion) in [
-        (p_contact, Rect::new(n_span.0, ndiff.0, n_span.1, ndiff.1)),
-        (n_contact, Rect::new(p_span.0, pdiff.0, p_span.1, pdiff.1)),
-    ] {
-        if distance(contact, diffusion) < rules.poly_contact_to_diff as f64 {
-            return Err(format!(
-                "{}: a gate contact is within licon.14 of a diffusion",
-                spec.name
-            ));
+    // Hold both poly contacts clear of both devices
+    let diffusions = [
+        Rect::new(n_span.0, ndiff.0, n_span.1, ndiff.1),
+        Rect::new(p_span.0, pdiff.0, p_span.1, pdiff.1),
+    ];
+    for contact in [p_contact, n_contact] {
+        for diffusion in diffusions {
+            if distance(contact, diffusion) < rules.poly_contact_to_diff as f64 {
+                return Err(format!(
+                    "{}: the gate contact at {contact:?} is within licon.14 of a diffusion",
+                    spec.name
+                ));
+            }
         }
     }
 
@@ -170,33 +173,39 @@ pub fn draw(
     let n_head = gate_contact(&mut drawing, rules, n_contact, n_gate, HeadEnds::Sides);
     let p_head = gate_contact(&mut drawing, rules, p_contact, p_gate, HeadEnds::Sides);
     bridge_npc(&mut drawing, rules);
-    drawing.rect(
-        layers.poly,
+    let n_poly = [
+        n_head,
         Rect::new(
             n_gate.0,
             ndiff.0 - rules.poly_overhang,
             n_gate.1,
             n_head.top,
         ),
-    );
-    drawing.rect(
-        layers.poly,
+    ];
+    let p_poly = [
+        p_head,
         Rect::new(
             p_gate.0,
             p_head.bottom,
             p_gate.1,
             pdiff.1 + rules.poly_overhang,
         ),
-    );
-    let head_gap = distance(n_head, p_head).min(distance(
-        n_head,
-        Rect::new(p_gate.0, p_head.bottom, p_gate.1, pdiff.1),
-    ));
-    if head_gap < rules.poly_space as f64 {
-        return Err(format!(
-            "{}: the poly heads are {head_gap:.0} nm apart",
-            spec.name
-        ));
+    ];
+    for rect in n_poly.iter().chain(&p_poly) {
+        drawing.rect(layers.poly, *rect);
+    }
+
+    // Keep the two gates' poly apart by poly.2
+    for n_rect in n_poly {
+        for p_rect in p_poly {
+            let gap = distance(n_rect, p_rect);
+            if gap < rules.poly_space as f64 {
+                return Err(format!(
+                    "{}: the two gates' poly are {gap:.0} nm apart",
+                    spec.name
+                ));
+            }
+        }
     }
 
     // Join each output's column to its strip

@@ -593,3 +593,43 @@ fn tie_needs_a_high_and_a_low_output() {
     .unwrap_err();
     assert!(error.contains("high and a low"), "{error}");
 }
+
+#[test]
+fn aoi21_a1_head_keeps_poly_2_to_the_a2_gate() {
+    // Moving the li1 tracks right widens B1's pad, which pushes the output and A1's contact toward A2.
+    // At an offset of 0.340 um A1's head ends 0.210 um from A2's gate, exactly poly.2.
+    let drawn = |offset: &str| {
+        let line = format!("li1_offset = {offset}");
+        let text = replaced(&template_text(), "li1_offset = 0.240", &line);
+        draw(&committed("icsv_aoi21_1"), &Template::parse(&text).unwrap())
+    };
+    if let Err(error) = drawn("0.340") {
+        assert!(!error.contains("poly head"), "{error}");
+    }
+    let error = drawn("0.345").unwrap_err();
+    assert!(error.contains("A1's poly head is 205 nm"), "{error}");
+}
+
+#[test]
+fn tie_gate_contacts_keep_licon_14_to_both_devices() {
+    // Each gate contact stands 0.055 um beside the other device's diffusion, so licon.14 needs 0.182 um of height
+    // between them, which a device of 0.595 um leaves and one of 0.600 um does not
+    for (device, committed_width) in [("nfet", "0.36"), ("pfet", "0.42")] {
+        for (width, fits) in [("0.595", true), ("0.600", false)] {
+            let old = format!("\n{device} = {{ width = {committed_width},");
+            let new = format!("\n{device} = {{ width = {width},");
+            let text = replaced(&library_text(), &old, &new);
+            let result = draw(
+                &spec(&parse_library(&text).unwrap(), "icsv_conb_1"),
+                &template(),
+            );
+            match (result, fits) {
+                (Ok(_), true) => {}
+                (Err(error), false) => {
+                    assert!(error.contains("licon.14"), "{device} {width}: {error}")
+                }
+                (result, _) => panic!("{device} of {width} um: {:?}", result.err()),
+            }
+        }
+    }
+}
