@@ -81,7 +81,7 @@ pub fn draw(
     }
     bridge_npc(&mut drawing, rules);
 
-    // Spread each input to a landing on the track above its contact
+    // Spread each input to a landing on the met1 track nearest its contact
     let landing_y = template.met1_track_near(contacts[0].centre().y);
     let tracks = [
         template.li1_offset,
@@ -109,11 +109,7 @@ pub fn draw(
     }
 
     // Cut the end nfet contacts short beneath the input pads
-    let pad_bottom = pads
-        .iter()
-        .map(|pad| pad.bottom)
-        .min()
-        .unwrap_or(row_bottom);
+    let pad_bottom = pads[0].bottom.min(pads[1].bottom);
     let n_top = (ndiff.1 - rules.diff_licon_end_enclosure)
         .min(pad_bottom - rules.li_space - rules.li_licon_end_enclosure);
     let n_bottom = (ndiff.0 + rules.diff_licon_end_enclosure).max(lowest);
