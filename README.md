@@ -124,16 +124,25 @@ contact-to-gate pitches (0.48 µm from the kit's rules), and the active length o
 
 ## The tie cell's start-up
 
-icsv_conb_1 has no inputs, so its outputs are shown to settle by a bench of its own, `benches/conb_start.sp`. It ramps
+icsv_conb_1 has no inputs, so two benches of its own show that its outputs settle. `benches/conb_start.sp` ramps
 VPWR from 0 V with every node of the extracted cell at 0 V, and reports each output after 40 ns as a share of the
-supply. Sign-off runs it at both corners through the `[[spec]]` rows in `signoff/icsv.toml`.
+supply. `benches/conb_upset.sp` starts from the wrong state, HI at 0 V and LO at the supply, where both devices are
+off, and reports each output after 200 µs. That window is the bench's own choice, about ten times the slowest recovery
+seen at the locked corners. Sign-off runs both benches at both corners through the `[[spec]]` rows in
+`signoff/icsv.toml`, each bounded to within 10 % of the output's rail.
 
-| row | bound | tt_025C_1v80 | ss_100C_1v60 |
+| row | start | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| conb_high | HI / VPWR between 0.9 and 1.1 | 1.000 | 1.000 |
-| conb_low | LO / VPWR between -0.1 and 0.1 | 0.000 | 0.000 |
+| conb_high | every node at 0 V | 1.000 | 1.000 |
+| conb_low | every node at 0 V | 0.000 | 0.000 |
+| conb_high_upset | HI at 0 V, LO at the supply | 1.000 | 1.000 |
+| conb_low_upset | HI at 0 V, LO at the supply | 0.000 | 0.000 |
 
-The values are from `signoff run signoff/icsv.toml` on commit ccfdb34.
+From the wrong state the cell recovers through leakage alone, which is slow: HI passes 90 % of the supply after
+21.6 µs at tt_025C_1v80 and 4.1 µs at ss_100C_1v60, as `conb_upset` reports in `recovery_us`. A colder corner
+leaks less and would recover later. It was not run, because the locked corners are these two.
+
+The values are from `signoff run signoff/icsv.toml` on commit COMMIT.
 
 ## Repository layout
 
