@@ -138,11 +138,12 @@ seen at the locked corners. Sign-off runs both benches at both corners through t
 | conb_high_upset | HI at 0 V, LO at the supply | 1.000 | 1.000 |
 | conb_low_upset | HI at 0 V, LO at the supply | 0.000 | 0.000 |
 
-From the wrong state the cell recovers through leakage alone, which is slow: HI passes 90 % of the supply after
+From the wrong state the cell recovers through leakage alone, so it is slow. HI passes 90 % of the supply after
 21.6 µs at tt_025C_1v80 and 4.1 µs at ss_100C_1v60, as `conb_upset` reports in `recovery_us`. A colder corner
 leaks less and would recover later. It was not run, because the locked corners are these two.
 
-The values are from `signoff run signoff/icsv.toml` on commit COMMIT.
+The values are from `signoff run signoff/icsv.toml` on commit f16e428, and the recovery times are in the run logs
+of `conb_upset` from that run.
 
 ## Repository layout
 
