@@ -31,10 +31,7 @@ pub fn draw(
         [a1, a2, b1] => (a1, a2, b1),
         _ => return Err(format!("{} must have inputs A1, A2 and B1", spec.name)),
     };
-    let output = spec
-        .outputs
-        .first()
-        .ok_or_else(|| format!("{} has no output", spec.name))?;
+    let output = spec.output()?;
     if narrow.length != nfet.length {
         return Err(format!("{}: B1's nfet length differs", spec.name));
     }

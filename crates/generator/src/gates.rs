@@ -164,14 +164,13 @@ pub fn gate_contact(
 pub fn bridge_npc(drawing: &mut Drawing, rules: &Rules) {
     let layer = drawing.layers.npc;
     let mut pieces = Vec::new();
-    drawing.cell.shapes.retain(|(on, shape)| {
-        if *on != layer {
-            return true;
-        }
-        if let formats::Shape::Rect(rect) = shape {
+    // Leave any npc polygon in place, so that the merge step refuses it as it refuses every polygon
+    drawing.cell.shapes.retain(|(on, shape)| match shape {
+        formats::Shape::Rect(rect) if *on == layer => {
             pieces.push(*rect);
+            false
         }
-        false
+        _ => true,
     });
     // Close by just under half of npc.2, so that a gap of exactly npc.2 stays open
     let half = (rules.npc_space - 1) / 2;

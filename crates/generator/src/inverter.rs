@@ -22,10 +22,7 @@ pub fn draw(
         .inputs
         .first()
         .ok_or_else(|| format!("{} has no input", spec.name))?;
-    let output = spec
-        .outputs
-        .first()
-        .ok_or_else(|| format!("{} has no output", spec.name))?;
+    let output = spec.output()?;
     let (ndiff, pdiff) = device_bands(spec, nfet, pfet, template)?;
     check_contact_row(spec, ndiff, pdiff, template, rules)?;
 

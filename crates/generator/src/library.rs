@@ -72,6 +72,14 @@ impl CellSpec {
             .collect()
     }
 
+    /// The first output, for a cell that drives one.
+    pub fn output(&self) -> Result<&str, String> {
+        self.outputs
+            .first()
+            .map(String::as_str)
+            .ok_or_else(|| format!("{} has no output", self.name))
+    }
+
     pub fn nfet(&self) -> Result<Device, String> {
         self.nfet
             .ok_or_else(|| format!("{} has no nfet size", self.name))

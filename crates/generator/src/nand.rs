@@ -27,10 +27,7 @@ pub fn draw(
         [first, second] => (first, second),
         _ => return Err(format!("{} must have two inputs", spec.name)),
     };
-    let output = spec
-        .outputs
-        .first()
-        .ok_or_else(|| format!("{} has no output", spec.name))?;
+    let output = spec.output()?;
     let (ndiff, pdiff) = device_bands(spec, nfet, pfet, template)?;
     check_contact_row(spec, ndiff, pdiff, template, rules)?;
 

@@ -1,40 +1,14 @@
 // Committed cells drawn with the kit's rules
 
+mod common;
+
+use common::{kit, project_file};
 use formats::{Cell, GdsLayer, Shape};
 use generator::abstracts::abstract_of;
 use generator::drawing::Drawing;
-use generator::layers::Layers;
 use generator::library::{parse_library, CellSpec};
-use generator::rules::Rules;
 use generator::template::Template;
 use geometry::{Point, Rect, Region};
-use std::path::PathBuf;
-use std::sync::OnceLock;
-use technology::{KlayoutDeck, MagicTech};
-
-struct Kit {
-    rules: Rules,
-    layers: Layers,
-}
-
-fn kit() -> &'static Kit {
-    static KIT: OnceLock<Kit> = OnceLock::new();
-    KIT.get_or_init(|| {
-        let tech = MagicTech::read_default().expect("the kit's tech file reads");
-        let deck = KlayoutDeck::read_default().expect("the kit's deck reads");
-        Kit {
-            rules: Rules::read(&tech, &deck).expect("the kit holds every rule"),
-            layers: Layers::read(&tech).expect("the kit names every layer"),
-        }
-    })
-}
-
-fn project_file(relative: &str) -> String {
-    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-        .join("../..")
-        .join(relative);
-    std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
-}
 
 fn template_text() -> String {
     project_file("template/icsv.toml")

@@ -1,36 +1,16 @@
 // Gate rows, npc bridging and li1 spacing
 
+mod common;
+
+use common::{kit, project_file};
 use formats::Shape;
 use generator::drawing::Drawing;
 use generator::gates::{bridge_npc, GateRow, NetShapes};
-use generator::layers::Layers;
-use generator::rules::Rules;
 use generator::template::Template;
 use geometry::Rect;
-use std::path::PathBuf;
-use std::sync::OnceLock;
-use technology::{KlayoutDeck, MagicTech};
-
-struct Kit {
-    rules: Rules,
-    layers: Layers,
-}
-
-fn kit() -> &'static Kit {
-    static KIT: OnceLock<Kit> = OnceLock::new();
-    KIT.get_or_init(|| {
-        let tech = MagicTech::read_default().expect("the kit's tech file reads");
-        let deck = KlayoutDeck::read_default().expect("the kit's deck reads");
-        Kit {
-            rules: Rules::read(&tech, &deck).expect("the kit holds every rule"),
-            layers: Layers::read(&tech).expect("the kit names every layer"),
-        }
-    })
-}
 
 fn template() -> Template {
-    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../template/icsv.toml");
-    Template::read(&path).unwrap()
+    Template::parse(&project_file("template/icsv.toml")).unwrap()
 }
 
 fn npc_rects(drawing: &Drawing) -> Vec<Rect> {
