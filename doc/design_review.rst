@@ -3,7 +3,8 @@ Design review
 
 Rows 1 to 9 are the faults that the design review of the plan found, as its report "Design review of the
 architecture" gives them. Rows 10 and 11 are cases found later by reading the plan and the specification, and
-row 12 was found while drawing icsv_aoi21_1. Rows 13 and 14 were found while characterising the central cells. Each row
+row 12 was found while drawing icsv_aoi21_1. Rows 13 and 14 were found while characterising the central cells, and row 15 while
+preparing the routed block. Each row
 is a failing case with the fix that the plan took, and the test or run that covers it. A row whose cover names a
 later issue is not covered yet, and its part stands in ``signoff/pending``.
 
@@ -127,3 +128,12 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - causes a wrong result
      - Each edge runs in its own transient from the operating point before it.
      - sign-off ``arcs`` on commit 921e2c0, whose 48 sampled delays and slews all lie within 0.5 % of its ngspice
+   * - 15
+     - The first release has no buffer, and the flow cannot run without one. OpenROAD's ``repair_design``, which the
+       flow's resize step always calls, stops with ``[ERROR RSZ-0022] no buffers found.`` This was seen with two
+       icsv_inv_1 in series, icsv's tt Liberty and icsv_buf_2 set ``dont_use``. Synthesis also names a buffer in
+       ``MIN_BUF_CELL_AND_PORTS``.
+     - blocks the release
+     - icsv_buf_2 is drawn with the routed block, ahead of the other later cells, and takes its full place in the
+       library with its CDL, LEF, Liberty, Verilog and every sign-off check.
+     - sign-off ``drc``, ``lvs``, ``lef``, ``logic`` and ``arcs`` on icsv_buf_2, and ``routed``

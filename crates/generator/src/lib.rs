@@ -2,6 +2,7 @@
 
 pub mod abstracts;
 pub mod aoi;
+pub mod buffer;
 pub mod drawing;
 pub mod frame;
 pub mod gates;
@@ -29,6 +30,7 @@ pub fn draw(
 ) -> Result<Drawing, String> {
     match spec.family {
         Family::Inverter => inverter::draw(spec, template, rules, layers),
+        Family::Buffer => buffer::draw(spec, template, rules, layers),
         Family::Nand => nand::draw(spec, template, rules, layers),
         Family::AndOrInvert => aoi::draw(spec, template, rules, layers),
         Family::Tie => tie::draw(spec, template, rules, layers),

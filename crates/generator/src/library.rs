@@ -42,6 +42,7 @@ pub struct Device {
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Family {
     Inverter,
+    Buffer,
     Nand,
     AndOrInvert,
     Tie,
@@ -118,6 +119,7 @@ pub fn parse_library(text: &str) -> Result<Vec<CellSpec>, String> {
     for cell in raw.cell {
         let family = match cell.family.as_str() {
             "inverter" => Family::Inverter,
+            "buffer" => Family::Buffer,
             "nand" => Family::Nand,
             "aoi21" => Family::AndOrInvert,
             "tie" => Family::Tie,

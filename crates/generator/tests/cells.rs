@@ -6,7 +6,7 @@ use common::{kit, project_file};
 use formats::{Cell, GdsLayer, Shape};
 use generator::abstracts::abstract_of;
 use generator::drawing::Drawing;
-use generator::library::{parse_library, CellSpec};
+use generator::library::{parse_library, CellSpec, Family};
 use generator::template::Template;
 use geometry::{Point, Rect, Region};
 
@@ -450,6 +450,7 @@ fn devices_are_drawn_at_their_listed_widths() {
         ("icsv_nand2_1", vec![740, 740], vec![1120, 1120]),
         ("icsv_aoi21_1", vec![360, 740, 740], vec![1120, 1120, 1120]),
         ("icsv_conb_1", vec![360], vec![420]),
+        ("icsv_buf_2", vec![740, 740, 740], vec![1120, 1120, 1120]),
     ];
     for (name, nfets, pfets) in expected {
         let drawing = draw(&committed(name), &template).unwrap();
@@ -490,10 +491,11 @@ fn gate_contacts_keep_clear_of_the_side_edges() {
                 );
             }
         }
-        let gate_nets = if spec.inputs.is_empty() {
-            2
-        } else {
-            spec.inputs.len()
+        // The tie contacts both of its gates, and the buffer its output stage too
+        let gate_nets = match spec.family {
+            Family::Tie => 2,
+            Family::Buffer => spec.inputs.len() + 1,
+            _ => spec.inputs.len(),
         };
         assert_eq!(found, gate_nets, "{}", spec.name);
     }
@@ -651,3 +653,38 @@ fn tap_contacts_match_the_tie_netlist() {
         "one mcon on each rail"
     );
 }
+
+#[test]
+fn buffer_needs_five_sites() {
+    // A's contact stands past the diffusion, so a fourth site leaves it within the npc inset of the edge
+    let template = template();
+    let mut spec = committed("icsv_buf_2");
+    assert!(draw(&spec, &template).is_ok());
+    spec.sites = 4;
+    let error = draw(&spec, &template).unwrap_err();
+    assert!(error.contains("from the right edge"), "{error}");
+}
+
+#[test]
+fn buffer_head_keeps_poly_2_to_the_input_gate() {
+    let template = template();
+    let layers = kit().layers;
+    let drawing = draw(&committed("icsv_buf_2"), &template).unwrap();
+    let poly = Region::from_rects(rects_on(&drawing, layers.poly));
+    let mut gates = gates(&drawing, true, &template);
+    gates.sort_by_key(|gate| gate.left);
+    let input_gate = gates[2];
+
+    // Measure from the input gate to the poly on its left in the contact row
+    let row = template.gate_contact_bottom;
+    let probe = Rect::new(0, row, input_gate.left, row + 170);
+    let reach = poly
+        .intersection(&Region::from_rect(probe))
+        .rects()
+        .iter()
+        .map(|rect| rect.right)
+        .max()
+        .unwrap();
+    assert_eq!(input_gate.left - reach, 210);
+}
+

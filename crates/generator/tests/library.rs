@@ -24,6 +24,7 @@ fn committed_cell_list_parses() {
             "icsv_inv_1",
             "icsv_nand2_1",
             "icsv_aoi21_1",
+            "icsv_buf_2",
             "icsv_conb_1",
             "icsv_tap"
         ]
@@ -35,21 +36,23 @@ fn committed_cell_list_parses() {
             Family::Inverter,
             Family::Nand,
             Family::AndOrInvert,
+            Family::Buffer,
             Family::Tie,
             Family::Tap
         ]
     );
     assert_eq!(cells[0].nfet.unwrap().width, 740);
     assert_eq!(cells[2].b1_nfet.unwrap().width, 360);
-    assert_eq!(cells[3].nfet.unwrap().width, 360);
-    assert_eq!(cells[3].pfet.unwrap().width, 420);
+    assert_eq!(cells[3].pfet.unwrap().width, 1120);
+    assert_eq!(cells[4].nfet.unwrap().width, 360);
+    assert_eq!(cells[4].pfet.unwrap().width, 420);
 }
 
 #[test]
 fn unknown_family_fails() {
-    let error = parse_library(&edited("family = \"tap\"", "family = \"buffer\"")).unwrap_err();
+    let error = parse_library(&edited("family = \"tap\"", "family = \"latch\"")).unwrap_err();
     assert!(
-        error.contains("icsv_tap") && error.contains("buffer"),
+        error.contains("icsv_tap") && error.contains("latch"),
         "{error}"
     );
 }
