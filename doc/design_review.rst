@@ -130,9 +130,9 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - sign-off ``arcs`` on commit 921e2c0, whose 48 sampled delays and slews all lie within 0.5 % of its ngspice
    * - 15
      - The first release has no buffer, and the flow cannot run without one. OpenROAD's ``repair_design``, which the
-       flow's resize step always calls, stops with ``[ERROR RSZ-0022] no buffers found.`` This was seen with two
-       icsv_inv_1 in series, icsv's tt Liberty and icsv_buf_2 set ``dont_use``. Synthesis also names a buffer in
-       ``MIN_BUF_CELL_AND_PORTS``.
+       flow's resize step always calls, stops with ``[ERROR RSZ-0022] no buffers found.`` This was seen on commit
+       38502bf with two icsv_inv_1 in series, the committed tt Liberty and icsv_buf_2 set ``dont_use``. With
+       icsv_buf_2 allowed, the same run finishes. Synthesis also names a buffer in ``MIN_BUF_CELL_AND_PORTS``.
      - blocks the release
      - icsv_buf_2 is drawn with the routed block, ahead of the other later cells, and takes its full place in the
        library with its CDL, LEF, Liberty, Verilog and every sign-off check.

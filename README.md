@@ -9,8 +9,9 @@ cause and its place.
 icsieve is proved on icsv, a small cell library that this project draws itself with `icsv-gen`, a generator that
 uses the same geometry code. Every icsv cell is rebuilt from source and signed off with `signoff` on each landing.
 
-So far the project holds the foundation and the five central cells of the first release: icsv_inv_1, icsv_nand2_1,
-icsv_aoi21_1, icsv_conb_1 and icsv_tap, with their Liberty at tt and ss and their Verilog from `icsv-char`. The
+So far the project holds the foundation, the five central cells of the first release (icsv_inv_1, icsv_nand2_1,
+icsv_aoi21_1, icsv_conb_1 and icsv_tap) and icsv_buf_2, which the routed block needs, with their Liberty at tt and
+ss and their Verilog from `icsv-char`. The
 icsieve commands are not written yet. `signoff/pending` lists every cell, command, view and fault that is still to
 come.
 
@@ -67,10 +68,12 @@ only rows whose reason starts with 'tool:'. `signoff lock` compares the project 
 | icsv_inv_1 | Y = !A | 3 | 4.7952 | nfet_01v8 0.74/0.15, pfet_01v8 1.12/0.15 |
 | icsv_nand2_1 | Y = !(A & B) | 3 | 4.7952 | nfet_01v8 0.74/0.15 ×2 in series, pfet_01v8 1.12/0.15 ×2 |
 | icsv_aoi21_1 | Y = !((A1 & A2) \| B1) | 4 | 6.3936 | nfet_01v8 0.74/0.15 ×2 (A1, A2), special_nfet_01v8 0.36/0.15 (B1), pfet_01v8 1.12/0.15 ×3 |
+| icsv_buf_2 | X = A | 5 | 7.992 | nfet_01v8 0.74/0.15 ×3, pfet_01v8 1.12/0.15 ×3 (one of each for A, two in parallel for X) |
 | icsv_conb_1 | HI = 1, LO = 0 | 3 | 4.7952 | special_nfet_01v8 0.36/0.15, pfet_01v8 0.42/0.15 |
 | icsv_tap | ties the substrate (VNB) to VGND and the nwell (VPB) to VPWR | 1 | 1.5984 | none |
 
-The areas are those that `signoff run signoff/icsv.toml` measured on commit ccfdb34. Each meets its locked goal.
+The areas are those that `signoff run signoff/icsv.toml` measured on commit ccfdb34, and icsv_buf_2's on commit
+38502bf. Each meets its locked goal.
 An nfet narrower than 0.42 µm is drawn under areaid.standardc, where Magic extracts it as
 `sky130_fd_pr__special_nfet_01v8`, so the schematic names that model.
 
@@ -79,6 +82,7 @@ An nfet narrower than 0.42 µm is drawn under areaid.standardc, where Magic extr
 | icsv_inv_1 | A | Y |
 | icsv_nand2_1 | A, B | Y |
 | icsv_aoi21_1 | A1, A2, B1 | Y |
+| icsv_buf_2 | A | X |
 | icsv_conb_1 | | HI, LO |
 | icsv_tap | | |
 
@@ -117,6 +121,14 @@ turns back over B1's pad to the first pfet column. The inner pfet node passes be
 short. A1's contact stands on its own gate, with licon.8a at the top and bottom of its head, because a head centred
 between two gates at the 0.48 µm pitch would come within poly.2 of the next gate.
 
+The buffer is two inverters on one diffusion. The output stage's two fingers stand at the left, around the output
+column at x = 0.720 µm, and the input stage at the right, with the gates on the first three inner site boundaries.
+The fingers are joined by poly across the contact row and contacted on a head beside the second finger, placed as far
+right as poly.2 to A's gate allows. From that contact the inner node runs right on li1 to the input stage's drain
+column. A's contact stands past the end of the diffusion, which is why the cell needs a fifth site. The output
+crosses the contact row one li.3 space left of the fingers' contact, and the nfet contacts beside that contact are
+cut short.
+
 The tie cell's nfet stands at the left, against the VGND rail's li1, and its pfet at the right, against the VPWR
 rail's li1. Each device drives the other's gate. LO crosses the cell on the met1 track at y = 1.295 µm and HI on the
 one at y = 2.035 µm, so the two nets never meet on li1.
@@ -146,7 +158,7 @@ folder under `build/char`, with one thread. Workers run in parallel up to the nu
 
 Every arc has NLDM tables of 7 by 7 over input transition and output load. The grid of each drive strength is in
 `cells/characterise.toml`, and a cell takes the grid of the drive that ends its name. Drive 1 spans 10 ps to 1.5 ns
-and 0.5 fF to 74.2 fF. The header states the thresholds (delay at 50 %, transition from 20 % to 80 %) and the
+and 0.5 fF to 74.2 fF, and drive 2 takes the same transitions and twice the loads. The header states the thresholds (delay at 50 %, transition from 20 % to 80 %) and the
 driver, a straight ramp, as a normalized driver waveform. Each edge runs in its own transient that starts from the
 operating point before the edge, as sign-off's does, and the output must settle within 1 % of its rail before the
 window ends, or the run fails.
@@ -172,7 +184,8 @@ Liberty with the crate's own reader, because liberty-db 0.17.5 keeps only the fi
 ### Timing beside sky130_fd_sc_hd
 
 `make compare` interpolates the delay of each arc at 50 ps input transition and 9.6 fF load from the committed tt
-Liberty and from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. The table is its output on commit 5202d96.
+Liberty and from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. The table is its output on commit 5202d96, and the
+icsv_buf_2 row on commit 38502bf.
 A ratio below 1 means that the icsv cell is faster.
 
 | icsv cell | kit cell | arc | icsv rise (ps) | kit rise (ps) | icsv fall (ps) | kit fall (ps) | rise ratio | fall ratio |
@@ -185,9 +198,11 @@ A ratio below 1 means that the icsv cell is faster.
 | icsv_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | A2 to Y | 177.3 | 234.0 | 89.6 | 95.8 | 0.76 | 0.94 |
 | icsv_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | B1 to Y | 155.9 | 208.8 | 83.9 | 61.5 | 0.75 | 1.36 |
 | icsv_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | mean of 3 arcs | 165.3 | 219.4 | 86.8 | 82.9 | 0.75 | 1.05 |
+| icsv_buf_2 | sky130_fd_sc_hd__buf_2 | A to X | 85.2 | 117.7 | 96.6 | 134.7 | 0.72 | 0.72 |
 
 icsv_aoi21_1's B1 falls 36 % slower than the kit's, because its B1 nfet is 0.36 µm wide where the kit's is
-0.65 µm. The kit's SPICE netlists of these cells use high-threshold pfets (pfet_01v8_hvt), which is one reason that
+0.65 µm. icsv_buf_2 is faster partly because its input stage is as large as icsv_inv_1, where the kit's is
+0.42 µm and 0.64 µm, so its input capacitance is 2.97 fF against the kit's 1.73 fF. The kit's SPICE netlists of these cells use high-threshold pfets (pfet_01v8_hvt), which is one reason that
 their rise delays are longer. Note that the kit's tables come from its own characterisation, not from the netlist that `signoff extract`
 gives, so the ratios compare two methods as well as two layouts.
 
@@ -261,6 +276,19 @@ diffusion, and a licon on an n-tap is 185 Ω and on a p-tap 585 Ω, so the conta
 1 mA. No tap of one site can meet the bound. The figures are from `signoff run signoff/icsv.toml` on commit
 5202d96.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/cases` whose first lines say that it is a deliberate test bug. Sign-off
+applies it to a copy of the project, runs the `build` command of its `[[fault]]` entry there, and expects the named
+check to fail where it passed on the clean copy. The `faults` check fails if any entry is not caught.
+
+| patch | what it changes | build | must fail |
+|---|---|---|---|
+| `aoi21_swap.patch` | swaps the labels of A1 and B1 in the generator source of icsv_aoi21_1 | `make views` | `lvs` and `logic`, one entry each |
+
+The other faults of the plan come with the icsieve commands that catch them, and stand in `signoff/pending` until
+then.
+
 ## Repository layout
 
 | path | contents |
@@ -309,6 +337,6 @@ The whole run takes about five minutes on 2 cores, well inside the 60 minutes th
 
 ## Packages
 
-gds21 and lef21 0.2.0 are the versions that the crate registry serves and that build here. lef21 0.2.0 writes a few lines
+gds21 and lef21 0.2.0 are the versions that the package registry serves and that build here. lef21 0.2.0 writes a few lines
 that OpenROAD's reader and its own reader refuse (the SITE and MACRO opening lines and a site's CLASS line), so
 `crates/formats` writes through lef21 and then rewrites exactly those lines.
