@@ -180,12 +180,17 @@ fn read_cell(cell: &CellResult) -> Result<CheckedCell, WriteError> {
     for output in &cell.outputs {
         let (expression, bdd) = parse_function(&output.function, &inputs)
             .map_err(|problem| cell_error(cell, format!("output {}: {problem}", output.name)))?;
-        if let Some(limit) = output.max_capacitance {
-            if !(limit.is_finite() && limit > 0.0) {
-                return Err(cell_error(
-                    cell,
-                    format!("output {} has max_capacitance {limit} pF", output.name),
-                ));
+        for (attribute, limit, unit) in [
+            ("max_capacitance", output.max_capacitance, "pF"),
+            ("max_transition", output.max_transition, "ns"),
+        ] {
+            if let Some(limit) = limit {
+                if !(limit.is_finite() && limit > 0.0) {
+                    return Err(cell_error(
+                        cell,
+                        format!("output {} has {attribute} {limit} {unit}", output.name),
+                    ));
+                }
             }
         }
         let support = bdd.support_set();
@@ -352,13 +357,16 @@ fn pg_type(kind: PowerKind) -> PgType {
 /// Distinct grids of one sort of table, each named once.
 struct Templates {
     prefix: &'static str,
+    input: Variable,
     grids: Vec<(Vec<f64>, Vec<f64>)>,
 }
 
 impl Templates {
-    fn new(prefix: &'static str) -> Templates {
+    /// Delay tables name their input axis input_net_transition, and power tables input_transition_time.
+    fn new(prefix: &'static str, input: Variable) -> Templates {
         Templates {
             prefix,
+            input,
             grids: Vec::new(),
         }
     }
@@ -394,6 +402,7 @@ impl Templates {
                 let (transitions, loads) = &self.grids[number];
                 template(
                     self.name_of(number),
+                    self.input,
                     Variable::TOTAL_OUTPUT_NET_CAPACITANCE,
                     transitions,
                     loads,
@@ -405,13 +414,14 @@ impl Templates {
 
 fn template(
     name: String,
+    variable_1: Variable,
     variable_2: Variable,
     index_1: &[f64],
     index_2: &[f64],
 ) -> TableTemple<DefaultCtx> {
     let mut group = TableTemple::<DefaultCtx>::default();
     group.name = name;
-    group.variable_1 = Some(Variable::INPUT_NET_TRANSITION);
+    group.variable_1 = Some(variable_1);
     group.variable_2 = Some(variable_2);
     group.index_1 = Some(index_1.to_vec());
     group.index_2 = Some(index_2.to_vec());
@@ -500,6 +510,7 @@ fn build_cell(
             &group.extra_ctx.logic_variables,
         ));
         pin.max_capacitance = output.max_capacitance;
+        pin.max_transition = output.max_transition;
         pin.related_power_pin = checked.power.clone();
         pin.related_ground_pin = checked.ground.clone();
         for (arc, sense) in output.arcs.iter().zip(senses) {
@@ -555,6 +566,7 @@ fn driver_waveform(transitions: &[f64]) -> (TableTemple<DefaultCtx>, DriverWavef
     (
         template(
             DRIVER_WAVEFORM.to_string(),
+            Variable::INPUT_NET_TRANSITION,
             Variable::NORMALIZED_VOLTAGE,
             transitions,
             &voltages,
@@ -641,8 +653,8 @@ pub fn write_library(
     library.default_operating_conditions = Some(corner.name.clone());
 
     // Write the cells
-    let mut delay = Templates::new("delay");
-    let mut energy = Templates::new("energy");
+    let mut delay = Templates::new("delay", Variable::INPUT_NET_TRANSITION);
+    let mut energy = Templates::new("energy", Variable::INPUT_TRANSITION_TIME);
     let mut supplies: Vec<(String, PowerKind)> = Vec::new();
     for cell in cells {
         let checked = read_cell(cell)?;
@@ -675,6 +687,13 @@ pub fn write_library(
     }
     library.lu_table_template.extend(delay.groups());
     library.power_lut_template.extend(energy.groups());
+
+    // Limit every slew to the shortest table
+    library.default_max_transition = delay
+        .grids
+        .iter()
+        .filter_map(|(transitions, _)| transitions.last().copied())
+        .min_by(f64::total_cmp);
     let mut transitions: Vec<f64> = delay
         .grids
         .iter()
@@ -897,6 +916,7 @@ mod tests {
                     .expect("output written");
                 assert_eq!(pin.direction, Some(Direction::Output));
                 assert_eq!(pin.max_capacitance, output.max_capacitance);
+                assert_eq!(pin.max_transition, output.max_transition);
                 assert_eq!(pin.timing.len(), output.arcs.len());
                 assert_eq!(pin.internal_power.len(), output.arcs.len());
                 for arc in &output.arcs {
@@ -1058,6 +1078,10 @@ mod tests {
             .find(|template| template.name == "delay_3x5_2")
             .unwrap();
         assert_eq!(template.variable_1, Some(Variable::INPUT_NET_TRANSITION));
+        for template in &library.power_lut_template {
+            eprintln!("{}: input axis {:?}", template.name, template.variable_1);
+            assert_eq!(template.variable_1, Some(Variable::INPUT_TRANSITION_TIME));
+        }
         assert_eq!(
             template.variable_2,
             Some(Variable::TOTAL_OUTPUT_NET_CAPACITANCE)
@@ -1070,6 +1094,20 @@ mod tests {
             template.index_2.as_deref(),
             Some(samples::grid_b().1.as_slice())
         );
+    }
+
+    #[test]
+    fn default_max_transition_is_the_shortest_table_end() {
+        // The sample grids end at 0.2823 ns and 0.2 ns, so either order must give 0.2 ns
+        let corner = samples::corner();
+        let mut cells = samples::library();
+        for order in ["as listed", "reversed"] {
+            let text = write_library(&library_name(&corner), &corner, &cells).unwrap();
+            let limit = parsed(&text).default_max_transition;
+            eprintln!("cells {order}: default_max_transition {limit:?}");
+            assert_eq!(limit, Some(0.2));
+            cells.reverse();
+        }
     }
 
     #[test]
@@ -1231,6 +1269,11 @@ mod tests {
         let mut cell = samples::inverter();
         cell.outputs[0].max_capacitance = Some(0.0);
         refused(&[cell], "max_capacitance 0 pF");
+
+        eprintln!("a max_transition of zero");
+        let mut cell = samples::inverter();
+        cell.outputs[0].max_transition = Some(0.0);
+        refused(&[cell], "max_transition 0 ns");
 
         eprintln!("an area of zero");
         let mut cell = samples::tap();

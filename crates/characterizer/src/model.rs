@@ -136,6 +136,7 @@ pub struct OutputPin {
     pub name: String,
     pub function: String,
     pub max_capacitance: Option<f64>,
+    pub max_transition: Option<f64>,
     pub arcs: Vec<Arc>,
 }
 

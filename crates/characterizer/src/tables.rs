@@ -281,17 +281,15 @@ pub fn assemble(
                 fall_energy: fall_energy?,
             });
         }
-        let max_capacitance = if arcs.is_empty() {
-            None
-        } else {
-            plan.grid
-                .as_ref()
-                .and_then(|grid| grid.loads_pf.last().copied())
-        };
+        // Hold the output to the ends of its tables
+        let grid = plan.grid.as_ref().filter(|_| !arcs.is_empty());
+        let max_capacitance = grid.and_then(|grid| grid.loads_pf.last().copied());
+        let max_transition = grid.and_then(|grid| grid.transitions_ns.last().copied());
         outputs.push(OutputPin {
             name: assignment.output.clone(),
             function: assignment.expression.liberty(),
             max_capacitance,
+            max_transition,
             arcs,
         });
     }

@@ -118,6 +118,7 @@ pub fn inverter() -> CellResult {
             name: "Y".to_string(),
             function: "!A".to_string(),
             max_capacitance: Some(0.0742),
+            max_transition: Some(0.2823),
             arcs: vec![arc("A", Sense::NegativeUnate, &grid_a(), 0.02)],
         }],
         leakage: leakage(&["A"], 0.5),
@@ -134,6 +135,7 @@ pub fn nand2() -> CellResult {
             name: "Y".to_string(),
             function: "!(A&B)".to_string(),
             max_capacitance: Some(0.0742),
+            max_transition: Some(0.2823),
             arcs: vec![
                 arc("A", Sense::NegativeUnate, &grid_a(), 0.03),
                 arc("B", Sense::NegativeUnate, &grid_a(), 0.04),
@@ -157,6 +159,7 @@ pub fn aoi21() -> CellResult {
             name: "Y".to_string(),
             function: "!((A1&A2)|B1)".to_string(),
             max_capacitance: Some(0.05),
+            max_transition: Some(0.2),
             arcs: vec![
                 arc("A1", Sense::NegativeUnate, &grid_b(), 0.05),
                 arc("A2", Sense::NegativeUnate, &grid_b(), 0.06),
@@ -178,12 +181,14 @@ pub fn tie() -> CellResult {
                 name: "HI".to_string(),
                 function: "1".to_string(),
                 max_capacitance: None,
+                max_transition: None,
                 arcs: Vec::new(),
             },
             OutputPin {
                 name: "LO".to_string(),
                 function: "0".to_string(),
                 max_capacitance: None,
+                max_transition: None,
                 arcs: Vec::new(),
             },
         ],
