@@ -4,6 +4,7 @@ pub mod deck;
 pub mod function;
 pub mod input;
 pub mod liberty;
+pub mod lookup;
 pub mod measure;
 pub mod model;
 pub mod reader;
