@@ -4,14 +4,15 @@ CARGO ?= cargo
 GENERATOR := target/release/icsv-gen
 CHARACTERISER := target/release/icsv-char
 COMPARE := target/release/icsv-compare
+TRACKS := target/release/icsv-tracks
 KIT_LIB ?= $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views extract characterise copies compare test check clean
+.PHONY: all views extract characterise copies compare test platform block check clean
 
 all: characterise
 
-$(GENERATOR) $(CHARACTERISER) $(COMPARE) &: $(SOURCES)
+$(GENERATOR) $(CHARACTERISER) $(COMPARE) $(TRACKS) &: $(SOURCES)
 	$(CARGO) build --release --locked
 
 views: $(GENERATOR) template/icsv.toml cells/library.toml
@@ -30,16 +31,39 @@ copies: characterise
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# Some tests read the characterised views, so they run after characterisation
 # Delay at 50 ps and 9.6 fF beside the kit's cell of the same function
 compare: $(COMPARE)
 	$(COMPARE) --icsv lib/icsv_tt_025C_1v80.lib --kit $(KIT_LIB) --transition 0.05 --load 0.0096 \
 		--pair icsv_inv_1=sky130_fd_sc_hd__inv_1 \
 		--pair icsv_nand2_1=sky130_fd_sc_hd__nand2_1 \
-		--pair icsv_aoi21_1=sky130_fd_sc_hd__a21oi_1
+		--pair icsv_aoi21_1=sky130_fd_sc_hd__a21oi_1 \
+		--pair icsv_buf_2=sky130_fd_sc_hd__buf_2
 
-test: characterise
+# Some tests read the characterised views and the routed block, so they run after both
+test: block
 	$(CARGO) test --release --locked
+
+# The sky130hs platform with the icsv cells and tracks, in build/platform/icsv
+platform: characterise $(TRACKS)
+	block/platform.sh
+
+# Route the block afresh into build/block, with the seed that block/config.mk fixes. The flow's
+# own lvs target fails as installed and is never called, and Yosys's abc hangs with a long
+# TMPDIR, so TMPDIR is /tmp.
+BLOCK_CORES := $(shell nproc)
+BLOCK_WORK := $(CURDIR)/build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/icsv/icsv_block/base
+
+block: platform
+	rm -rf $(BLOCK_WORK)
+	@echo "block: running the flow on $(BLOCK_CORES) cores into build/block"
+	@start=$$(date +%s); \
+	env TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK) FLOW_VARIANT=base \
+		NUM_CORES=$(BLOCK_CORES) finish || exit 1; \
+	echo "block: flow took $$(( $$(date +%s) - start )) s"
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
+	@echo "block: wrote build/block/6_final.odb and build/block/6_final.gds"
 
 # Sign-off prints SIGNOFF PASS, OPEN or FAIL last, and exits non-zero only on FAIL or ERROR
 check: test
