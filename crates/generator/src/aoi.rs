@@ -1,10 +1,9 @@
 // AND-OR-invert family
 
 use crate::drawing::{Drawing, Metal};
-use crate::frame::{check_contact_row, device_bands, logic_frame};
 use crate::gates::{
-    bridge_npc, contact_column, draw_gates, gate_contact, gate_contact_inset, input_pad, landing,
-    li1_pin, signal_contact_limits, GateRow, HeadEnds, NetShapes,
+    bridge_npc, contact_column, gate_contact, gate_contact_inset, input_pad, landing, li1_pin,
+    signal_contact_limits, GateCell, HeadEnds, NetShapes,
 };
 use crate::layers::Layers;
 use crate::library::CellSpec;
@@ -26,7 +25,6 @@ pub fn draw(
 ) -> Result<Drawing, String> {
     let nfet = spec.nfet()?;
     let narrow = spec.b1_nfet()?;
-    let pfet = spec.pfet()?;
     let (a1, a2, b1) = match spec.inputs.as_slice() {
         [a1, a2, b1] => (a1, a2, b1),
         _ => return Err(format!("{} must have inputs A1, A2 and B1", spec.name)),
@@ -42,16 +40,17 @@ pub fn draw(
         ));
     }
 
-    let (ndiff, pdiff) = device_bands(spec, nfet, pfet, template)?;
-    check_contact_row(spec, ndiff, pdiff, template, rules)?;
-
-    let mut drawing = logic_frame(spec, template, rules, layers);
+    // Centre the gates on the site boundaries
+    let mut cell = GateCell::start(spec, 3, template, rules, layers)?;
+    cell.draw_gates(rules);
+    let GateCell {
+        mut drawing,
+        row,
+        ndiff,
+        pdiff,
+    } = cell;
     let width = drawing.width;
     let height = drawing.height;
-
-    // Centre the gates on the site boundaries
-    let row = GateRow::new(template.site_width, 3, nfet.length, rules)?;
-    row.check_inside(width, rules, &spec.name)?;
     let (diff_left, diff_right) = row.diffusion(rules);
     let [b1_gate, a1_gate, a2_gate] = [row.gates[0], row.gates[1], row.gates[2]];
     let [first, output_column, inner, last] = [
@@ -75,12 +74,6 @@ pub fn draw(
     drawing.rect(
         layers.diff,
         Rect::new(diff_left, pdiff.0, diff_right, pdiff.1),
-    );
-    draw_gates(
-        &mut drawing,
-        &row,
-        ndiff.0 - rules.poly_overhang,
-        pdiff.1 + rules.poly_overhang,
     );
 
     // Contact B1's nfet on both sides within its narrow band

@@ -1,10 +1,9 @@
 // Buffer family
 
 use crate::drawing::{Drawing, Metal};
-use crate::frame::{check_contact_row, device_bands, logic_frame};
 use crate::gates::{
-    bridge_npc, contact_column, draw_gates, gate_contact, gate_contact_inset, input_pad, landing,
-    li1_pin, signal_contact_limits, GateRow, HeadEnds, NetShapes,
+    bridge_npc, contact_column, gate_contact, gate_contact_inset, input_pad, landing, li1_pin,
+    signal_contact_limits, GateCell, HeadEnds, NetShapes,
 };
 use crate::layers::Layers;
 use crate::library::CellSpec;
@@ -26,24 +25,24 @@ pub fn draw(
     rules: &Rules,
     layers: Layers,
 ) -> Result<Drawing, String> {
-    let nfet = spec.nfet()?;
-    let pfet = spec.pfet()?;
     let input = match spec.inputs.as_slice() {
         [input] => input,
         _ => return Err(format!("{} must have one input", spec.name)),
     };
     let output = spec.output()?;
-    let (ndiff, pdiff) = device_bands(spec, nfet, pfet, template)?;
-    check_contact_row(spec, ndiff, pdiff, template, rules)?;
 
-    let mut drawing = logic_frame(spec, template, rules, layers);
+    // Draw three gates on the site boundaries, across both diffusions
+    let mut cell = GateCell::start(spec, 3, template, rules, layers)?;
+    cell.draw_devices(rules);
+    let GateCell {
+        mut drawing,
+        row,
+        ndiff,
+        pdiff,
+    } = cell;
     let width = drawing.width;
     let height = drawing.height;
-
-    // Centre the gates on the site boundaries
-    let row = GateRow::new(template.site_width, 3, nfet.length, rules)?;
-    row.check_inside(width, rules, &spec.name)?;
-    let (diff_left, diff_right) = row.diffusion(rules);
+    let (_, diff_right) = row.diffusion(rules);
     let [first_finger, second_finger, input_gate] = [row.gates[0], row.gates[1], row.gates[2]];
     let [outer_supply, output_column, inner_supply, drain_column] = [
         row.contacts[0],
@@ -51,20 +50,6 @@ pub fn draw(
         row.contacts[2],
         row.contacts[3],
     ];
-    drawing.rect(
-        layers.diff,
-        Rect::new(diff_left, ndiff.0, diff_right, ndiff.1),
-    );
-    drawing.rect(
-        layers.diff,
-        Rect::new(diff_left, pdiff.0, diff_right, pdiff.1),
-    );
-    draw_gates(
-        &mut drawing,
-        &row,
-        ndiff.0 - rules.poly_overhang,
-        pdiff.1 + rules.poly_overhang,
-    );
 
     // Contact the fingers as far right as A's gate allows
     let row_bottom = template.gate_contact_bottom;

@@ -1,7 +1,9 @@
 // Gate rows, contacts and pads
 
 use crate::drawing::{Drawing, Metal};
-use crate::frame::contact_stack;
+use crate::frame::{check_contact_row, contact_stack, device_bands, logic_frame, Band};
+use crate::layers::Layers;
+use crate::library::CellSpec;
 use crate::rules::Rules;
 use crate::template::Template;
 use geometry::{Point, Rect, Region};
@@ -79,6 +81,61 @@ impl GateRow {
             ));
         }
         Ok(())
+    }
+}
+
+/// A logic cell's frame with its device bands and a row of gates on the site boundaries.
+pub struct GateCell {
+    pub drawing: Drawing,
+    pub row: GateRow,
+    pub ndiff: Band,
+    pub pdiff: Band,
+}
+
+impl GateCell {
+    /// Starts a cell of `count` gates, centred on the site boundaries so that the inner contact columns meet
+    /// li1 tracks.
+    pub fn start(
+        spec: &CellSpec,
+        count: usize,
+        template: &Template,
+        rules: &Rules,
+        layers: Layers,
+    ) -> Result<GateCell, String> {
+        let nfet = spec.nfet()?;
+        let pfet = spec.pfet()?;
+        let (ndiff, pdiff) = device_bands(spec, nfet, pfet, template)?;
+        check_contact_row(spec, ndiff, pdiff, template, rules)?;
+        let drawing = logic_frame(spec, template, rules, layers);
+        let row = GateRow::new(template.site_width, count, nfet.length, rules)?;
+        row.check_inside(drawing.width, rules, &spec.name)?;
+        Ok(GateCell {
+            drawing,
+            row,
+            ndiff,
+            pdiff,
+        })
+    }
+
+    /// Draws both diffusions across the whole row, and the gates over them.
+    pub fn draw_devices(&mut self, rules: &Rules) {
+        let layer = self.drawing.layers.diff;
+        let (left, right) = self.row.diffusion(rules);
+        for band in [self.ndiff, self.pdiff] {
+            self.drawing
+                .rect(layer, Rect::new(left, band.0, right, band.1));
+        }
+        self.draw_gates(rules);
+    }
+
+    /// Draws the gates from the poly overhang below the nfets to the one above the pfets.
+    pub fn draw_gates(&mut self, rules: &Rules) {
+        draw_gates(
+            &mut self.drawing,
+            &self.row,
+            self.ndiff.0 - rules.poly_overhang,
+            self.pdiff.1 + rules.poly_overhang,
+        );
     }
 }
 

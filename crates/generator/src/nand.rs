@@ -1,10 +1,9 @@
 // NAND family
 
 use crate::drawing::{Drawing, Metal};
-use crate::frame::{check_contact_row, device_bands, logic_frame};
 use crate::gates::{
-    bridge_npc, contact_column, draw_gates, gate_contact, gate_contact_inset, input_pad, landing,
-    li1_pin, signal_contact_limits, GateRow, HeadEnds, NetShapes,
+    bridge_npc, contact_column, gate_contact, gate_contact_inset, input_pad, landing, li1_pin,
+    signal_contact_limits, GateCell, HeadEnds, NetShapes,
 };
 use crate::layers::Layers;
 use crate::library::CellSpec;
@@ -21,40 +20,23 @@ pub fn draw(
     rules: &Rules,
     layers: Layers,
 ) -> Result<Drawing, String> {
-    let nfet = spec.nfet()?;
-    let pfet = spec.pfet()?;
     let (first, second) = match spec.inputs.as_slice() {
         [first, second] => (first, second),
         _ => return Err(format!("{} must have two inputs", spec.name)),
     };
     let output = spec.output()?;
-    let (ndiff, pdiff) = device_bands(spec, nfet, pfet, template)?;
-    check_contact_row(spec, ndiff, pdiff, template, rules)?;
 
-    let mut drawing = logic_frame(spec, template, rules, layers);
+    // Draw both gates on the site boundaries, so that the middle column meets an li1 track
+    let mut cell = GateCell::start(spec, 2, template, rules, layers)?;
+    cell.draw_devices(rules);
+    let GateCell {
+        mut drawing,
+        row,
+        ndiff,
+        pdiff,
+    } = cell;
     let width = drawing.width;
     let height = drawing.height;
-
-    // Centre the gates on the site boundaries, so that the middle column meets an li1 track
-    let row = GateRow::new(template.site_width, 2, nfet.length, rules)?;
-    row.check_inside(width, rules, &spec.name)?;
-    let (diff_left, diff_right) = row.diffusion(rules);
-    drawing.rect(
-        layers.diff,
-        Rect::new(diff_left, ndiff.0, diff_right, ndiff.1),
-    );
-    drawing.rect(
-        layers.diff,
-        Rect::new(diff_left, pdiff.0, diff_right, pdiff.1),
-    );
-
-    // Draw both gates across the two diffusions
-    draw_gates(
-        &mut drawing,
-        &row,
-        ndiff.0 - rules.poly_overhang,
-        pdiff.1 + rules.poly_overhang,
-    );
 
     // Contact each gate over its end column, as far out as the npc of a neighbour allows
     let inset = gate_contact_inset(rules);
