@@ -3,8 +3,8 @@ Design review
 
 Rows 1 to 9 are the faults that the design review of the plan found, as its report "Design review of the
 architecture" gives them. Rows 10 and 11 are cases found later by reading the plan and the specification, and
-row 12 was found while drawing icsv_aoi21_1. Rows 13 and 14 were found while characterising the central cells, and row 15 while
-preparing the routed block. Each row
+row 12 was found while drawing icsv_aoi21_1. Rows 13 and 14 were found while characterising the central cells, and rows 15 to 17
+while preparing and running the routed block. Each row
 is a failing case with the fix that the plan took, and the test or run that covers it. A row whose cover names a
 later issue is not covered yet, and its part stands in ``signoff/pending``.
 
@@ -137,3 +137,20 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - icsv_buf_2 is drawn with the routed block, ahead of the other later cells, and takes its full place in the
        library with its CDL, LEF, Liberty, Verilog and every sign-off check.
      - sign-off ``drc``, ``lvs``, ``lef``, ``logic`` and ``arcs`` on icsv_buf_2, and ``routed``
+   * - 16
+     - The Liberty named the input axis of its power tables ``input_net_transition`` and gave no ``max_transition``.
+       OpenROAD crashed in ``report_power`` at the floorplan after OpenSTA's "unsupported table axes", and the flow's
+       clock tree step stopped with CTS-0107 for icsv_buf_2, although the block has no clock.
+     - blocks the release
+     - ``icsv-char`` names a power table's input axis ``input_transition_time``, as Liberty does, and writes each
+       output's ``max_transition`` and the library's ``default_max_transition`` at the end of the table grid.
+     - the Liberty writer's unit tests, its OpenSTA test, which now reports power and fails when the axis is
+       ``input_net_transition``, and ``make block`` on commit 9d7480b with the Liberty as written
+   * - 17
+     - The hs platform's KLayout technology file gives the DEF layer suffixes in tags that KLayout 0.30 does not read,
+       so the flow's GDS carried every wire and via of the block on layers that the kit does not have. Sign-off's
+       ``routed`` DRC then passed, and only its LVS failed (756 nets in the layout against 396 in the schematic).
+     - causes a wrong result
+     - ``block/platform.sh`` rewrites those tags in the form that KLayout 0.30 reads and puts the die outline on
+       prBoundary.
+     - sign-off ``routed`` on commit 9d7480b, whose LVS matches 738 devices

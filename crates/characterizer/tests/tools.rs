@@ -70,7 +70,7 @@ fn write_sample_library(folder: &Path) -> String {
 fn opensta_reads_the_library_without_warning() {
     let folder = folder("opensta");
     let name = write_sample_library(&folder);
-    eprintln!("OpenSTA reads {name}.lib, reports every cell and times a path through three cells");
+    eprintln!("OpenSTA reads {name}.lib, reports every cell, times a path through three cells and reports power");
 
     // A path through the three logic cells exercises the delay, slew and driver tables.
     let netlist = "module chain (in, out);\n  input in;\n  output out;\n  wire a, b;\n  \
@@ -90,6 +90,9 @@ fn opensta_reads_the_library_without_warning() {
          set_input_transition 0.05 [all_inputs]\n\
          set_load 0.01 [all_outputs]\n\
          report_checks -unconstrained -fields {{slew cap}} -digits 4\n\
+         create_clock -name virtual -period 5\n\
+         set_input_delay 1 -clock virtual [all_inputs]\n\
+         report_power\n\
          exit\n"
     );
     fs::write(folder.join("read.tcl"), script).unwrap();
@@ -101,8 +104,14 @@ fn opensta_reads_the_library_without_warning() {
     eprintln!("{printed}");
 
     assert!(
-        !printed.contains("Warning") && !printed.contains("Error"),
+        !printed.contains("Warning") && !printed.contains("Error") && !printed.contains("Critical"),
         "OpenSTA complained"
+    );
+
+    // OpenSTA stops the power report on a power table axis that it does not take
+    assert!(
+        printed.lines().any(|line| line.starts_with("Total ")),
+        "no power report"
     );
     for cell in samples::library() {
         assert!(
