@@ -13,5 +13,5 @@ export SDC_FILE = $(BLOCK_DIR)/icsv_block.sdc
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.65
 
-# Detailed routing takes its seed from here, and no other step draws a random number
+# Fix the flow's seed
 export OR_SEED = 1
