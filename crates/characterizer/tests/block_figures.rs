@@ -253,19 +253,16 @@ fn placement(def: &str) -> Result<Placement, String> {
 /// The area of each committed LEF macro and site in um2.
 fn macro_areas() -> BTreeMap<String, f64> {
     let mut areas = BTreeMap::new();
+    let square = |width: i64, height: i64| width as f64 * height as f64 / 1e6;
     for entry in std::fs::read_dir(root().join("lef")).unwrap() {
-        let text = read(&entry.unwrap().path());
-        let mut name = None;
-        for line in text.lines() {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            match words.as_slice() {
-                ["MACRO" | "SITE", macro_name] => name = Some(macro_name.to_string()),
-                ["SIZE", width, "BY", height, ";"] => {
-                    let area = width.parse::<f64>().unwrap() * height.parse::<f64>().unwrap();
-                    areas.insert(name.clone().expect("SIZE inside a MACRO or SITE"), area);
-                }
-                _ => {}
-            }
+        let path = entry.unwrap().path();
+        let library = formats::read_lef(&path)
+            .unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+        for cell in library.macros {
+            areas.insert(cell.name, square(cell.size.0, cell.size.1));
+        }
+        for site in library.sites {
+            areas.insert(site.name, square(site.width, site.height));
         }
     }
     areas
