@@ -27,6 +27,7 @@ pub struct MagicTech {
     first_grows: Vec<(String, String, i64, usize)>,
     rules: RuleBook,
     areas: RuleBook,
+    resistances: Vec<Resistance>,
 }
 
 impl MagicTech {
@@ -99,6 +100,12 @@ impl MagicTech {
             reader.read(line)?;
         }
 
+        // Extraction values, when the file has an extract section
+        let resistances = match sections.iter().find(|section| section.name == "extract") {
+            Some(_) => read_resistances(only_section(&sections, "extract", origin)?, origin)?,
+            None => Vec::new(),
+        };
+
         Ok(MagicTech {
             origin: origin.to_string(),
             layers,
@@ -106,6 +113,7 @@ impl MagicTech {
             first_grows,
             rules: reader.rules,
             areas: reader.areas,
+            resistances,
         })
     }
 
@@ -202,6 +210,43 @@ impl MagicTech {
         self.areas.statements(name)
     }
 
+    /// Sheet resistance in ohms per square that the default extract style gives a type, such as `allli`.
+    pub fn sheet_resistance_ohm(&self, type_name: &str) -> Result<f64, TechError> {
+        self.resistance(ResistanceKind::Sheet, type_name)
+    }
+
+    /// Resistance in ohms of one cut that the default extract style gives a contact type, such as `mcon`.
+    pub fn contact_resistance_ohm(&self, type_name: &str) -> Result<f64, TechError> {
+        self.resistance(ResistanceKind::Contact, type_name)
+    }
+
+    fn resistance(&self, kind: ResistanceKind, type_name: &str) -> Result<f64, TechError> {
+        let found: Vec<&Resistance> = self
+            .resistances
+            .iter()
+            .filter(|entry| entry.kind == kind && entry.types.iter().any(|name| name == type_name))
+            .collect();
+        match found[..] {
+            [entry] => Ok(entry.milliohm as f64 / 1000.0),
+            [] => Err(TechError::MissingEntry {
+                origin: self.origin.clone(),
+                what: format!(
+                    "{} {type_name} in the default extract style",
+                    kind.keyword()
+                ),
+            }),
+            [first, second, ..] => Err(TechError::ConflictingRule {
+                origin: self.origin.clone(),
+                name: format!("{} {type_name}", kind.keyword()),
+                unit: "mOhm",
+                values: vec![
+                    (kind.keyword().to_string(), first.milliohm, first.line),
+                    (kind.keyword().to_string(), second.milliohm, second.line),
+                ],
+            }),
+        }
+    }
+
     fn explain_area(&self, name: &str, error: TechError) -> TechError {
         match error {
             TechError::MissingRule {
@@ -217,6 +262,94 @@ impl MagicTech {
 }
 
 const ANGSTROM_PER_NM: i64 = 10;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum ResistanceKind {
+    Sheet,
+    Contact,
+}
+
+impl ResistanceKind {
+    fn keyword(self) -> &'static str {
+        match self {
+            ResistanceKind::Sheet => "resist",
+            ResistanceKind::Contact => "contact",
+        }
+    }
+}
+
+/// One `resist` or `contact` line: milliohms per square or per cut.
+#[derive(Clone, Debug)]
+struct Resistance {
+    kind: ResistanceKind,
+    types: Vec<String>,
+    milliohm: i64,
+    line: usize,
+}
+
+/// Reads the `resist` and `contact` lines of the first extract style that apply to its default variant.
+///
+/// Magic extracts with the first style unless told otherwise, and a `variants` line limits the lines
+/// after it to the variants that it lists, `()` being the style's plain name and `*` all of them.
+fn read_resistances(section: &Section, origin: &str) -> Result<Vec<Resistance>, TechError> {
+    let mut resistances = Vec::new();
+    let mut styles = 0;
+    let mut applies = true;
+    for line in &section.lines {
+        let words: Vec<&str> = line.text.split_whitespace().collect();
+        match words[..] {
+            ["style", ..] => {
+                styles += 1;
+                applies = true;
+            }
+            _ if styles != 1 => {}
+            ["variants", ..] => {
+                let listed = words[1..].join("");
+                applies = listed == "*" || listed.split(',').any(|variant| variant == "()");
+            }
+            // A type marked None is no electrical node
+            ["resist", _, "None"] => {}
+            ["resist", types, value, ..] | ["contact", types, value] if applies => {
+                let kind = if words[0] == "resist" {
+                    ResistanceKind::Sheet
+                } else {
+                    ResistanceKind::Contact
+                };
+                let types = types.split('/').next().unwrap_or(types);
+                let milliohm = value
+                    .parse::<i64>()
+                    .ok()
+                    .filter(|value| *value > 0)
+                    .ok_or_else(|| {
+                        line.garbled(
+                            origin,
+                            format!(
+                                "{} value is not a positive whole number of milliohms",
+                                kind.keyword()
+                            ),
+                        )
+                    })?;
+                resistances.push(Resistance {
+                    kind,
+                    types: types
+                        .split(',')
+                        .map(|name| name.trim_matches(|c| c == '(' || c == ')').to_string())
+                        .collect(),
+                    milliohm,
+                    line: line.number,
+                });
+            }
+            _ => {}
+        }
+    }
+    if styles == 0 {
+        return Err(TechError::MissingEntry {
+            origin: origin.to_string(),
+            what: "style in the extract section".to_string(),
+        });
+    }
+    Ok(resistances)
+}
 
 #[derive(Clone, Debug)]
 struct Line {

@@ -277,3 +277,14 @@ fn absent_rule_fails() {
     assert!(matches!(error, TechError::MissingRule { .. }), "{error}");
     assert!(error.to_string().contains("nwell.99"));
 }
+
+#[test]
+fn tie_resistances_are_in_ohms() {
+    eprintln!("reading the kit's li1 sheet, mcon and tap licon resistances");
+
+    // The extract section gives milliohms, so a value read a thousand times too large fails here
+    assert_eq!(kit().sheet_resistance_ohm("allli").unwrap(), 12.8);
+    assert_eq!(kit().contact_resistance_ohm("mcon").unwrap(), 9.3);
+    assert_eq!(kit().contact_resistance_ohm("nsc").unwrap(), 185.0);
+    assert_eq!(kit().contact_resistance_ohm("psc").unwrap(), 585.0);
+}

@@ -283,3 +283,63 @@ fn missing_file_names_the_path() {
         "{error}"
     );
 }
+
+const EXTRACT: &str = "extract
+ style ngspice variants (),(si),(lrhc)
+ variants (),(si)
+ resist (allli)/locali 12800
+ contact mcon 9300
+ contact ndc,nsc 185000
+ variants (lrhc)
+ resist (allli)/locali 99000
+ variants *
+ contact pdc,psc 585000
+ style other
+ contact mcon 1
+end
+";
+
+fn with_extract(extract: &str) -> String {
+    format!("{}\n{extract}", tech_text(""))
+}
+
+#[test]
+fn reads_resistances_of_the_default_variant() {
+    eprintln!("reading resist and contact lines of the first extract style's plain variant");
+    let tech = parse(&with_extract(EXTRACT)).unwrap();
+    assert_eq!(tech.sheet_resistance_ohm("allli").unwrap(), 12.8);
+    assert_eq!(tech.contact_resistance_ohm("mcon").unwrap(), 9.3);
+    assert_eq!(tech.contact_resistance_ohm("nsc").unwrap(), 185.0);
+    assert_eq!(tech.contact_resistance_ohm("psc").unwrap(), 585.0);
+    assert!(tech.sheet_resistance_ohm("mcon").is_err());
+    assert!(tech.contact_resistance_ohm("allli").is_err());
+}
+
+#[test]
+fn refuses_missing_twice_given_and_garbled_resistances() {
+    eprintln!("refusing a missing extract section, a type given twice and a garbled value");
+    let tech = parse(&tech_text("")).unwrap();
+    assert!(matches!(
+        tech.contact_resistance_ohm("mcon"),
+        Err(TechError::MissingEntry { .. })
+    ));
+    let twice = EXTRACT.replace(" variants *\n", " variants *\n contact mcon 9400\n");
+    assert!(matches!(
+        parse(&with_extract(&twice))
+            .unwrap()
+            .contact_resistance_ohm("mcon"),
+        Err(TechError::ConflictingRule { .. })
+    ));
+    let garbled = EXTRACT.replace("9300", "9.3");
+    let error = parse(&with_extract(&garbled)).unwrap_err();
+    let line = with_extract(&garbled)
+        .lines()
+        .position(|line| line.contains("contact mcon 9.3"))
+        .unwrap()
+        + 1;
+    assert_eq!(garbled_line(&error), line, "{error}");
+    assert!(parse(&with_extract(
+        "extract\n resist (allli)/locali 12800\nend\n"
+    ))
+    .is_err());
+}
