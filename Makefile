@@ -8,7 +8,7 @@ TRACKS := target/release/icsv-tracks
 KIT_LIB ?= $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views extract characterise copies compare test platform block check clean
+.PHONY: all views extract characterise copies compare kit-tap test platform block check clean
 
 all: characterise
 
@@ -38,6 +38,20 @@ compare: $(COMPARE)
 		--pair icsv_nand2_1=sky130_fd_sc_hd__nand2_1 \
 		--pair icsv_aoi21_1=sky130_fd_sc_hd__a21oi_1 \
 		--pair icsv_buf_2=sky130_fd_sc_hd__buf_2
+
+# The kit's one-site tap through the tap's bench, whose drops are the tie bounds
+KIT_TAP := sky130_fd_sc_hd__tapvpwrvgnd_1
+
+kit-tap:
+	mkdir -p build/kit_tap
+	{ echo "* $(KIT_TAP) through the tap's bench, written by make kit-tap"; \
+		echo ".param vdd=1.8"; \
+		echo ".include $(CURDIR)/benches/$(KIT_TAP).rc.spice"; \
+		sed '1d;s/ icsv_tap$$/ $(KIT_TAP)/' benches/tap_ties.sp; } > build/kit_tap/tap_ties.sp
+	cd build/kit_tap && ngspice -b tap_ties.sp > tap_ties.log 2>&1
+	@test "$$(grep -cE '^(vpb|vnb)_drop_mv += +[0-9]' build/kit_tap/tap_ties.log)" = 2 || \
+		{ echo "kit-tap: the bench did not measure both drops, see build/kit_tap/tap_ties.log"; exit 1; }
+	grep -E "^(vpb|vnb)_drop_mv" build/kit_tap/tap_ties.log
 
 # Some tests read the characterised views and the routed block, so they run after both
 test: block

@@ -4,7 +4,8 @@ Design review
 Rows 1 to 9 are the faults that the design review of the plan found, as its report "Design review of the
 architecture" gives them. Rows 10 and 11 are cases found later by reading the plan and the specification, and
 row 12 was found while drawing icsv_aoi21_1. Rows 13 and 14 were found while characterising the central cells, and rows 15 to 17
-while preparing and running the routed block. Each row
+while preparing and running the routed block. Row 18 is finding D2 of the report "Design review of the
+architecture", which counted the kit's tap. Each row
 is a failing case with the fix that the plan took, and the test or run that covers it. A row whose cover names a
 later issue is not covered yet, and its part stands in ``signoff/pending``.
 
@@ -116,10 +117,14 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
        would take 19 n-tap or 59 p-tap contacts in parallel. Sign-off extracts the tap, which has no transistor,
        with its ties as 1 mΩ wires, so its own netlist cannot show the drop.
      - blocks the release
-     - None within the tap's one site. The tap takes body ports VNB and VPB, its bench runs on a tie netlist
-       counted by hand from the kit's contact and li1 values, and the rows stay open in ``signoff/pending``.
-     - ``tap_vpb_tie`` and ``tap_vnb_tie`` in ``signoff run signoff/icsv.toml`` on commit 921e2c0, which report
-       130 mV and 329 mV
+     - The bound is now the kit's own one-site tap, sky130_fd_sc_hd__tapvpwrvgnd_1, as the plan's section "The
+       tap's bench" states it. Its ties are counted from its layout in the kit's GDS by the rules of
+       ``cells/icsv_tap.rc.spice`` and run through the same bench, which gives 122.97 mV and 617.41 mV. The rows'
+       bounds are 123.0 mV and 617.5 mV, rounded up to 0.1 mV. The bench still runs on counted netlists, because
+       sign-off extracts the tap's ties as wires.
+     - ``tap_vpb_tie`` and ``tap_vnb_tie`` in ``signoff run signoff/icsv.toml`` (row 18 gives the commit and
+       figures), and the generator's ``ties`` tests, which recount both taps from their layouts and check that
+       each bound is the kit tap's drop rounded up
    * - 14
      - A table point simulated as one transient, input rising and then falling, starts its second edge from the
        state that the first edge left. Sign-off starts each edge from the operating point, and there
@@ -154,3 +159,13 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - ``block/platform.sh`` rewrites those tags in the form that KLayout 0.30 reads and puts the die outline on
        prBoundary.
      - sign-off ``routed`` on commit 9d7480b, whose LVS matches 738 devices
+   * - 18
+     - Counted by the same rules, the kit's one-site tap ties VPB through 122.97 Ω (two licons under a 0.29 µm li1
+       strip with its mcon) and icsv's first tap through 130.09 Ω, so "at least as firm as the kit's tap" failed by
+       6 % on VPB.
+     - blocks the release
+     - The tie strips are 0.31 µm wide, half of li.3 from each side of the site. The n-tap licons sit at the top
+       of the n-tap and the p-tap licons at the bottom of the p-tap, next to their rails. The n-tie counts
+       117.97 Ω and the p-tie 317.99 Ω, against the kit's 122.97 Ω and 617.41 Ω.
+     - the tap bench's two ``[[spec]]`` rows against the kit tap's counted figures, and the generator's ``ties``
+       tests

@@ -128,7 +128,8 @@ pub fn draw(
     let n_bottom = (ndiff.0 + end).max(lowest);
     let n_top = ndiff.1 - end;
     let n_short = n_top.min(finger_pad.bottom - rules.li_space - rules.li_licon_end_enclosure);
-    let p_bottom = (pdiff.0 + end).max(finger_pad.top + rules.li_space + rules.li_licon_end_enclosure);
+    let p_bottom =
+        (pdiff.0 + end).max(finger_pad.top + rules.li_space + rules.li_licon_end_enclosure);
     let p_top = (pdiff.1 - end).min(highest);
     let column = |drawing: &mut Drawing, x: (i64, i64), bottom: i64, top: i64| {
         contact_column(drawing, rules, x, bottom, top)

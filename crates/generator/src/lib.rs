@@ -14,6 +14,7 @@ pub mod rules;
 pub mod tap;
 pub mod template;
 pub mod tie;
+pub mod ties;
 pub mod tracks;
 
 use drawing::Drawing;

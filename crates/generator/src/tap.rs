@@ -58,25 +58,41 @@ pub fn draw(
         ),
     );
 
-    // Contact both taps and tie them to the rails
+    // Contact each tap at its rail's end, which shortens the li1 from the rail
     let contact_left = rules.snap_down((width - rules.licon) / 2);
     let contact_right = contact_left + rules.licon;
     let enclosure = rules.tap_licon_end_enclosure;
     let p_contacts = contact_stack(ptap.bottom + enclosure, ptap.top - enclosure, rules)?;
     let n_contacts = contact_stack(ntap.bottom + enclosure, ntap.top - enclosure, rules)?;
+    let p_contacts = shifted(&p_contacts, ptap.bottom + enclosure - p_contacts[0].0);
+    let n_contacts = shifted(
+        &n_contacts,
+        ntap.top - enclosure - n_contacts[n_contacts.len() - 1].1,
+    );
     for &(bottom, top) in p_contacts.iter().chain(&n_contacts) {
         drawing.rect(
             layers.licon,
             Rect::new(contact_left, bottom, contact_right, top),
         );
     }
+
+    // Tie strips as wide as li.3 to the next cell allows
+    let strip_left = rules.snap_up(rules.li_space / 2);
+    let strip_right = width - strip_left;
     let p_top = p_contacts[p_contacts.len() - 1].1 + rules.li_licon_end_enclosure;
     let n_bottom = n_contacts[0].0 - rules.li_licon_end_enclosure;
-    drawing.wire(Metal::Li1, Rect::new(contact_left, 0, contact_right, p_top));
+    drawing.wire(Metal::Li1, Rect::new(strip_left, 0, strip_right, p_top));
     drawing.wire(
         Metal::Li1,
-        Rect::new(contact_left, n_bottom, contact_right, height),
+        Rect::new(strip_left, n_bottom, strip_right, height),
     );
     body_labels(&mut drawing, template, rules);
     Ok(drawing)
+}
+
+fn shifted(contacts: &[(i64, i64)], by: i64) -> Vec<(i64, i64)> {
+    contacts
+        .iter()
+        .map(|&(bottom, top)| (bottom + by, top + by))
+        .collect()
 }

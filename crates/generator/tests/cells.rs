@@ -687,4 +687,3 @@ fn buffer_head_keeps_poly_2_to_the_input_gate() {
         .unwrap();
     assert_eq!(input_gate.left - reach, 210);
 }
-
