@@ -5,6 +5,7 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::OnceLock;
 
 /// Corner of every comparison, as the Liberty file and the kit's library sections name it
 const CORNER: &str = "tt_025C_1v80";
@@ -1012,13 +1013,33 @@ fn within(ratio: f64, bound: f64) -> bool {
     ratio.is_finite() && ratio >= 1.0 / bound && ratio <= bound
 }
 
+/// Prints one comparison line and returns the ratio of the Liberty figure to the second value.
+fn report(figure: &str, point: &str, second: f64, liberty: f64) -> f64 {
+    let ratio = liberty / second;
+    eprintln!(
+        "  {figure} | {point} | second {} | Liberty {} | ratio {ratio:.3} | bound 1/{BOUND:.3} to {BOUND:.3}",
+        significant(second),
+        significant(liberty)
+    );
+    ratio
+}
+
 /// Prints one comparison and fails when the Liberty figure lies outside the bound of the second value.
 fn compare(figure: &str, point: &str, second: f64, liberty: f64) -> Result<f64, String> {
-    let ratio = liberty / second;
-    let (second_text, liberty_text) = (significant(second), significant(liberty));
-    eprintln!("  {figure} | {point} | second {second_text} | Liberty {liberty_text} | ratio {ratio:.3} | bound 1/{BOUND:.3} to {BOUND:.3}");
+    let ratio = report(figure, point, second, liberty);
     if !(second > 0.0 && liberty > 0.0 && within(ratio, BOUND)) {
-        return Err(format!("{figure} at {point}: Liberty {liberty_text} against second value {second_text}, ratio {ratio:.3}, outside {BOUND:.3}"));
+        return Err(format!("{figure} at {point}: Liberty {} against second value {}, ratio {ratio:.3}, outside {BOUND:.3}", significant(liberty), significant(second)));
+    }
+    Ok(ratio)
+}
+
+/// As `compare`, for figures of either sign: both must have the same sign and lie within the bound.
+///
+/// A negative ratio, from figures of different signs, lies outside the bound, and so does a zero second value.
+fn compare_signed(figure: &str, point: &str, second: f64, liberty: f64) -> Result<f64, String> {
+    let ratio = report(figure, point, second, liberty);
+    if !within(ratio, BOUND) {
+        return Err(format!("{figure} at {point}: Liberty {} against second value {}, ratio {ratio:.3}, of the other sign or outside {BOUND:.3}", significant(liberty), significant(second)));
     }
     Ok(ratio)
 }
@@ -1116,6 +1137,329 @@ fn inverter(test: &str) -> Result<Inverter, String> {
         pfet,
         figures,
     })
+}
+
+// Inverter edges in one transient
+
+/// Quiet time between a window's opening and its input edge.
+///
+/// Each window also closes this long before the next edge, so the current sampled there as leakage has settled and is not yet the next edge's.
+const EDGE_LEAD_NS: f64 = 0.1;
+
+/// Window given to each edge, many times the output's settling at the energy point.
+///
+/// The check at each window's end fails when the output has not settled within it.
+const EDGE_WINDOW_NS: f64 = 2.0;
+
+/// Share of the swing within which the output counts as settled at a window's end
+const SETTLED_SHARE: f64 = 0.01;
+
+/// Largest time step as a share of the input ramp
+const STEP_SHARE: f64 = 0.02;
+
+/// The inverter's rise_power and fall_power tables from A to Y, refused unless they share one grid.
+fn power_tables(library: &Group) -> Result<(Table, Table), String> {
+    let cell = library.child("cell", "icsv_inv_1")?;
+    let rise = arc_table(library, cell, "Y", "A", "internal_power", "rise_power")?;
+    let fall = arc_table(library, cell, "Y", "A", "internal_power", "fall_power")?;
+    if fall.transitions != rise.transitions || fall.loads != rise.loads {
+        return Err("rise_power and fall_power have different grids".to_string());
+    }
+    Ok((rise, fall))
+}
+
+/// Input transition (ns) and output load (pF) of the energy point, from the table's indices.
+fn energy_point(table: &Table) -> Result<(f64, f64), String> {
+    let transition = *table
+        .transitions
+        .get(ENERGY_POINT.0)
+        .ok_or("no transition at the energy point")?;
+    let load = *table
+        .loads
+        .get(ENERGY_POINT.1)
+        .ok_or("no load at the energy point")?;
+    Ok((transition, load))
+}
+
+/// Times of the one transient, in seconds: the falling output's window, then the rising output's, each with its input edge one lead after it opens.
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct EdgeTiming {
+    ramp: f64,
+    window: f64,
+    falling_window: (f64, f64),
+    rising_window: (f64, f64),
+    rising_input: f64,
+    falling_input: f64,
+    stop: f64,
+}
+
+impl EdgeTiming {
+    /// The full ramp is the 20 % to 80 % transition over 0.6.
+    fn new(transition_ns: f64) -> Result<EdgeTiming, String> {
+        let ramp = transition_ns / RAMP_SHARE * 1e-9;
+        let lead = EDGE_LEAD_NS * 1e-9;
+        let window = EDGE_WINDOW_NS * 1e-9;
+        if !(ramp > 0.0 && ramp < (window - lead) / 10.0) {
+            return Err(format!(
+                "a transition of {transition_ns} ns does not fit a window of {EDGE_WINDOW_NS} ns"
+            ));
+        }
+        Ok(EdgeTiming {
+            ramp,
+            window,
+            falling_window: (lead, lead + window),
+            rising_window: (lead + window, lead + 2.0 * window),
+            rising_input: 2.0 * lead,
+            falling_input: 2.0 * lead + window,
+            stop: 2.0 * lead + 2.0 * window,
+        })
+    }
+}
+
+/// The cell node that each port of the extracted subcircuit is tied to in the edge deck.
+fn edge_node(port: &str) -> Result<&'static str, String> {
+    match port {
+        "A" => Ok("a"),
+        "Y" => Ok("y"),
+        "VPWR" | "VPB" => Ok("vpwr"),
+        "VGND" | "VNB" => Ok("0"),
+        _ => Err(format!("the inverter has an unknown port {port}")),
+    }
+}
+
+/// One transient with both input edges, and the charge, current and output that ngspice measures at each window.
+///
+/// The n-well tie VPB shares the VPWR source, so the charge of the pfet's drain junction counts as the cell's.
+fn edge_deck(
+    models: &Path,
+    netlist: &Path,
+    ports: &[String],
+    timing: &EdgeTiming,
+    load_pf: f64,
+) -> Result<String, String> {
+    let nodes = ports
+        .iter()
+        .map(|port| edge_node(port))
+        .collect::<Result<Vec<_>, _>>()?;
+    for needed in ["a", "y", "vpwr", "0"] {
+        if !nodes.contains(&needed) {
+            return Err(format!("no inverter port is tied to {needed}"));
+        }
+    }
+    let high = timing.falling_input - timing.rising_input - timing.ramp;
+    let step = timing.ramp * STEP_SHARE;
+    let mut deck = format!(
+        "* inverter edges in one transient\n.lib \"{}\" {PROCESS}\n.temp {TEMPERATURE_C}\n.include \"{}\"\n",
+        models.display(),
+        netlist.display()
+    );
+    deck.push_str(&format!("vpwr vpwr 0 {VDD}\n"));
+    deck.push_str(&format!(
+        "va a 0 pulse(0 {VDD} {:.6e} {:.6e} {:.6e} {high:.6e} {:.6e})\n",
+        timing.rising_input,
+        timing.ramp,
+        timing.ramp,
+        10.0 * timing.stop
+    ));
+    deck.push_str(&format!("cload y 0 {:.6e}\n", load_pf * 1e-12));
+    deck.push_str(&format!("xinv {} icsv_inv_1\n", nodes.join(" ")));
+    deck.push_str(".control\nset num_threads=1\n");
+    deck.push_str(&format!(
+        "tran {step:.6e} {:.6e} 0 {step:.6e}\n",
+        timing.stop
+    ));
+    for (edge, (start, stop)) in [
+        ("falling", timing.falling_window),
+        ("rising", timing.rising_window),
+    ] {
+        deck.push_str(&format!(
+            "meas tran {edge}_charge integ i(vpwr) from={start:.6e} to={stop:.6e}\n"
+        ));
+        deck.push_str(&format!(
+            "meas tran {edge}_current find i(vpwr) at={stop:.6e}\n"
+        ));
+        deck.push_str(&format!(
+            "meas tran {edge}_output find v(y) at={stop:.6e}\n"
+        ));
+    }
+    deck.push_str(".endc\n.end\n");
+    Ok(deck)
+}
+
+/// The value of one `meas` result in ngspice's log; a failed or repeated measurement is refused.
+fn measured(log: &str, name: &str) -> Result<f64, String> {
+    let values: Vec<&str> = log
+        .lines()
+        .filter_map(
+            |line| match line.split_whitespace().collect::<Vec<_>>()[..] {
+                [first, "=", value, ..] if first == name => Some(value),
+                _ => None,
+            },
+        )
+        .collect();
+    match values[..] {
+        [value] => number(value, name),
+        [] => Err(format!("ngspice measured no {name}")),
+        _ => Err(format!("ngspice measured {name} {} times", values.len())),
+    }
+}
+
+/// Internal energy of each output edge in pJ, at the transition (ns) and load (pF) where it was simulated.
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct EdgeEnergies {
+    transition: f64,
+    load: f64,
+    rising: f64,
+    falling: f64,
+}
+
+/// Energy from VPWR over each window, less the leakage at the window's end and, on the rising output, the load's C V squared.
+fn edge_energies(
+    log: &str,
+    timing: &EdgeTiming,
+    transition: f64,
+    load: f64,
+) -> Result<EdgeEnergies, String> {
+    let edge = |edge: &str, target: f64| -> Result<f64, String> {
+        // Settling at the window's end
+        let output = measured(log, &format!("{edge}_output"))?;
+        if (output - target).abs() > SETTLED_SHARE * VDD {
+            return Err(format!(
+                "the {edge} output is at {output:.4} V at its window's end, not within {:.3} V of {target} V",
+                SETTLED_SHARE * VDD
+            ));
+        }
+
+        // ngspice counts the current into the source's positive node, so the supply delivers the negative
+        let delivered = -VDD * measured(log, &format!("{edge}_charge"))?;
+        let leakage = -VDD * measured(log, &format!("{edge}_current"))? * timing.window;
+        let charged = if target == VDD {
+            load * 1e-12 * VDD * VDD
+        } else {
+            0.0
+        };
+        eprintln!(
+            "  {edge} output: from VPWR {:.4} fJ, leakage {:.6} fJ, load {:.4} fJ, settled at {output:.4} V",
+            delivered * 1e15,
+            leakage * 1e15,
+            charged * 1e15
+        );
+        Ok((delivered - leakage - charged) * 1e12)
+    };
+    let falling = edge("falling", 0.0)?;
+    let rising = edge("rising", VDD)?;
+    Ok(EdgeEnergies {
+        transition,
+        load,
+        rising,
+        falling,
+    })
+}
+
+/// Simulates the extracted inverter at the library's energy point and measures each edge's internal energy.
+fn simulate_edges(library: &Group) -> Result<EdgeEnergies, String> {
+    let (rise, _) = power_tables(library)?;
+    let (transition, load) = energy_point(&rise)?;
+    let timing = EdgeTiming::new(transition)?;
+    let netlist = read_netlist("icsv_inv_1")?;
+    let models = kit_folder()?.join("sky130.lib.spice");
+    eprintln!(
+        "  A rises over {:.4} ns at {:.4} ns and falls at {:.4} ns, windows of {EDGE_WINDOW_NS} ns from {:.4} and {:.4} ns, load {load} pF",
+        timing.ramp * 1e9,
+        timing.rising_input * 1e9,
+        timing.falling_input * 1e9,
+        timing.falling_window.0 * 1e9,
+        timing.rising_window.0 * 1e9
+    );
+    let deck = edge_deck(
+        &models,
+        &netlist_path("icsv_inv_1"),
+        &netlist.ports,
+        &timing,
+        load,
+    )?;
+    let folder = scratch("edges")?;
+    let log = run_ngspice(&folder, "ngspice", &deck)?;
+    edge_energies(&log, &timing, transition, load)
+        .map_err(|error| format!("{error}; see {}", folder.join("deck.log").display()))
+}
+
+/// The one simulation of the edges, shared by the tests that compare it with a library.
+fn edges() -> Result<EdgeEnergies, String> {
+    static EDGES: OnceLock<Result<EdgeEnergies, String>> = OnceLock::new();
+    EDGES
+        .get_or_init(|| read_library().and_then(|library| simulate_edges(&library)))
+        .clone()
+}
+
+/// Compares each edge's Liberty energy with its second value, and fails if the other edge's would also pass.
+fn check_edges(library: &Group, energies: &EdgeEnergies) -> Result<(), String> {
+    let (rise, fall) = power_tables(library)?;
+    let (transition, load) = energy_point(&rise)?;
+    if (transition, load) != (energies.transition, energies.load) {
+        return Err(format!(
+            "the library's energy point is {transition} ns, {load} pF, but the edges were simulated at {} ns, {} pF",
+            energies.transition, energies.load
+        ));
+    }
+    let point = format!("{transition} ns, {load} pF");
+    let rise_liberty = rise.at(ENERGY_POINT)?;
+    let fall_liberty = fall.at(ENERGY_POINT)?;
+
+    let mut misses = Vec::new();
+    for result in [
+        compare_signed(
+            "icsv_inv_1 rise_power (pJ)",
+            &point,
+            energies.rising,
+            rise_liberty,
+        )
+        .map(|_| ()),
+        compare_signed(
+            "icsv_inv_1 fall_power (pJ)",
+            &point,
+            energies.falling,
+            fall_liberty,
+        )
+        .map(|_| ()),
+        apart("icsv_inv_1 rise_power (pJ)", energies.rising, fall_liberty),
+        apart("icsv_inv_1 fall_power (pJ)", energies.falling, rise_liberty),
+    ] {
+        if let Err(miss) = result {
+            misses.push(miss);
+        }
+    }
+    fail_on(misses)
+}
+
+/// The Liberty text with the inverter's rise_power and fall_power tables exchanged.
+fn exchange_power_tables(text: &str) -> Result<String, String> {
+    let start = text
+        .find("cell (icsv_inv_1)")
+        .ok_or("the library has no cell (icsv_inv_1)")?;
+    let end = text[start + 1..]
+        .find("cell (")
+        .map_or(text.len(), |offset| start + 1 + offset);
+    let find = |name: &str| -> Result<usize, String> {
+        let found: Vec<usize> = text[start..end]
+            .match_indices(name)
+            .map(|(offset, _)| start + offset)
+            .collect();
+        match found[..] {
+            [at] => Ok(at),
+            _ => Err(format!(
+                "icsv_inv_1 has {} tables '{name}', not one",
+                found.len()
+            )),
+        }
+    };
+    let (rise, fall) = (find("rise_power (")?, find("fall_power (")?);
+
+    // Both names have the same length, so neither offset moves
+    let mut exchanged = text.to_string();
+    exchanged.replace_range(rise..rise + "rise_power".len(), "fall_power");
+    exchanged.replace_range(fall..fall + "fall_power".len(), "rise_power");
+    Ok(exchanged)
 }
 
 // Second calculations against the Liberty
@@ -1306,34 +1650,8 @@ fn inverter_delay_from_drive_current() -> Result<(), String> {
 fn inverter_internal_energy_from_switched_capacitance() -> Result<(), String> {
     eprintln!("comparing the inverter's rise_power plus fall_power with C V squared of its output's own capacitance");
     let inverter = inverter("energy")?;
-    let cell = inverter.cell()?;
-    let rise = arc_table(
-        &inverter.library,
-        cell,
-        "Y",
-        "A",
-        "internal_power",
-        "rise_power",
-    )?;
-    let fall = arc_table(
-        &inverter.library,
-        cell,
-        "Y",
-        "A",
-        "internal_power",
-        "fall_power",
-    )?;
-    if fall.transitions != rise.transitions || fall.loads != rise.loads {
-        return Err("rise_power and fall_power have different grids".to_string());
-    }
-    let transition = *rise
-        .transitions
-        .get(ENERGY_POINT.0)
-        .ok_or("no transition at the energy point")?;
-    let load = *rise
-        .loads
-        .get(ENERGY_POINT.1)
-        .ok_or("no load at the energy point")?;
+    let (rise, fall) = power_tables(&inverter.library)?;
+    let (transition, load) = energy_point(&rise)?;
 
     // A full cycle charges the output's own capacitance once from the supply and dumps it to ground
     let own = switched(
@@ -1365,6 +1683,39 @@ fn inverter_internal_energy_from_switched_capacitance() -> Result<(), String> {
         liberty,
     )
     .map(|_| ())
+}
+
+#[test]
+fn inverter_edge_energy_from_one_transient() -> Result<(), String> {
+    eprintln!("comparing the inverter's rise_power and fall_power with the supply energy of each edge in one transient of the extracted cell");
+    let library = read_library()?;
+    let energies = edges()?;
+    check_edges(&library, &energies)
+}
+
+#[test]
+fn inverter_edge_energy_fails_with_exchanged_tables() -> Result<(), String> {
+    eprintln!("checking that the edge energy comparison fails on a library whose rise_power and fall_power are exchanged");
+    let text = read(&liberty_path())?;
+    let library = parse_library(&text)?;
+    let exchanged = parse_library(&exchange_power_tables(&text)?)?;
+    check_header(&exchanged)?;
+
+    // The exchange must have moved the tables, or the check below proves nothing
+    let (rise, fall) = power_tables(&library)?;
+    let (exchanged_rise, exchanged_fall) = power_tables(&exchanged)?;
+    if exchanged_rise != fall || exchanged_fall != rise {
+        return Err("the exchanged library does not hold the tables exchanged".to_string());
+    }
+
+    let energies = edges()?;
+    match check_edges(&exchanged, &energies) {
+        Ok(()) => Err("the exchanged library passed the edge energy comparison".to_string()),
+        Err(error) => {
+            eprintln!("  the exchanged library fails as it should:\n{error}");
+            Ok(())
+        }
+    }
 }
 
 #[test]
@@ -1732,6 +2083,266 @@ fn bounds_catch_a_factor_of_two_and_their_own_limits() {
     assert!(apart("swap", 1.0, BOUND * (1.0 - limit)).is_err());
     assert!(apart("swap", BOUND * (1.0 + limit), 1.0).is_ok());
     assert!(apart("swap", BOUND * (1.0 - limit), 1.0).is_err());
+}
+
+#[test]
+fn signed_bound_takes_either_sign_and_refuses_a_mismatch() {
+    eprintln!("checking the signed bound just inside and just past each limit, both orders and both signs");
+    let limit = 1e-9;
+    for one in [1.0, -1.0] {
+        assert!(compare_signed("signed", "test", one, one * BOUND * (1.0 - limit)).is_ok());
+        assert!(compare_signed("signed", "test", one, one * BOUND * (1.0 + limit)).is_err());
+        assert!(compare_signed("signed", "test", one * BOUND * (1.0 - limit), one).is_ok());
+        assert!(compare_signed("signed", "test", one * BOUND * (1.0 + limit), one).is_err());
+        assert!(compare_signed("signed", "test", one, one / BOUND * (1.0 + limit)).is_ok());
+        assert!(compare_signed("signed", "test", one, one / BOUND * (1.0 - limit)).is_err());
+    }
+    assert!(compare_signed("mismatch", "test", 1.0, -1.0).is_err());
+    assert!(compare_signed("mismatch", "test", -1.0, 1.0).is_err());
+    assert!(compare_signed("zero", "test", 0.0, 1.0).is_err());
+    assert!(compare_signed("zero", "test", 1.0, 0.0).is_err());
+    assert!(compare_signed("zeros", "test", 0.0, 0.0).is_err());
+    assert!(compare_signed("not a number", "test", f64::NAN, 1.0).is_err());
+    assert!(compare_signed("not a number", "test", -1.0, f64::NAN).is_err());
+
+    // The other edge's figure of the other sign is told apart
+    assert!(apart("swap", -1.0, 1.0).is_ok());
+    assert!(apart("swap", -1.0, -BOUND * (1.0 - limit)).is_err());
+    assert!(apart("swap", -1.0, -BOUND * (1.0 + limit)).is_ok());
+}
+
+/// Measures as ngspice prints them for the edge deck
+const MEASURES: &str = "No. of Data Rows : 12754
+falling_charge      =  6.58149e-16 from=  1.00000e-10 to=  2.10000e-09
+falling_current     =  -2.926807e-10
+falling_output      =  3.453056e-07
+rising_charge       =  -5.26805e-15 from=  2.10000e-09 to=  4.10000e-09
+rising_current      =  -1.943390e-12
+rising_output       =  1.800000e+00
+";
+
+#[test]
+fn reads_measures_and_fails_missing_or_garbled_ones() {
+    eprintln!("reading ngspice's meas lines, then missing, failed, repeated and garbled ones");
+    assert_eq!(measured(MEASURES, "falling_charge").unwrap(), 6.58149e-16);
+    assert_eq!(measured(MEASURES, "rising_current").unwrap(), -1.94339e-12);
+    refused("a missing measure", measured(MEASURES, "nokit_charge"));
+    refused(
+        "a failed measure",
+        measured(
+            &MEASURES.replace(
+                "rising_charge       =  -5.26805e-15 from=  2.10000e-09 to=  4.10000e-09",
+                " meas tran rising_charge integ i(vpwr) from=2.1e-09 to=4.1e-09 failed!",
+            ),
+            "rising_charge",
+        ),
+    );
+    refused(
+        "a repeated measure",
+        measured(&format!("{MEASURES}{MEASURES}"), "rising_charge"),
+    );
+    refused(
+        "a garbled value",
+        measured(
+            &MEASURES.replace("-5.26805e-15", "-5.26x05e-15"),
+            "rising_charge",
+        ),
+    );
+    refused(
+        "a value of nan",
+        measured(&MEASURES.replace("-5.26805e-15", "nan"), "rising_charge"),
+    );
+}
+
+#[test]
+fn edge_energy_subtracts_leakage_and_load_and_needs_a_settled_output() {
+    eprintln!(
+        "computing edge energies from measures, then with an unsettled output or a missing measure"
+    );
+    let timing = EdgeTiming::new(0.01).unwrap();
+    let energies = edge_energies(MEASURES, &timing, 0.01, 0.0005).unwrap();
+    assert_eq!((energies.transition, energies.load), (0.01, 0.0005));
+    assert!(
+        (energies.falling - -1.18572185e-3).abs() < 1e-11,
+        "{energies:?}"
+    );
+    assert!(
+        (energies.rising - 7.862483e-3).abs() < 1e-11,
+        "{energies:?}"
+    );
+
+    // Settled within 1 % of the swing, 18 mV
+    let output = |from: &str, to: &str| {
+        assert_eq!(MEASURES.matches(from).count(), 1, "{from}");
+        edge_energies(&MEASURES.replace(from, to), &timing, 0.01, 0.0005)
+    };
+    assert!(output("3.453056e-07", "0.0179").is_ok());
+    refused(
+        "a falling output just past settling",
+        output("3.453056e-07", "0.0181"),
+    );
+    assert!(output("1.800000e+00", "1.7821").is_ok());
+    refused(
+        "a rising output just past settling",
+        output("1.800000e+00", "1.7819"),
+    );
+    refused(
+        "a missing leakage current",
+        edge_energies(
+            &MEASURES.replace("falling_current", "nokit_current"),
+            &timing,
+            0.01,
+            0.0005,
+        ),
+    );
+    refused("an empty log", edge_energies("", &timing, 0.01, 0.0005));
+}
+
+#[test]
+fn writes_an_edge_deck_with_both_input_edges() {
+    eprintln!("writing the inverter's edge deck, then with an unknown or a missing port");
+    let netlist = parse_netlist(NETLIST, "icsv_inv_1").unwrap();
+    let timing = EdgeTiming::new(0.06).unwrap();
+    assert!((timing.ramp - 1e-10).abs() < 1e-22);
+    assert!((timing.falling_input - timing.rising_input - EDGE_WINDOW_NS * 1e-9).abs() < 1e-22);
+    assert!(timing.falling_window.0 < timing.rising_input);
+    assert!(timing.rising_input + timing.ramp < timing.falling_window.1);
+    assert!(timing.falling_window.1 < timing.falling_input);
+    assert!(timing.falling_input + timing.ramp < timing.rising_window.1);
+    assert!(timing.rising_window.1 < timing.stop);
+    let deck = |ports: &[String]| {
+        edge_deck(
+            Path::new("/kit/sky130.lib.spice"),
+            Path::new("/build/extracted/icsv_inv_1.spice"),
+            ports,
+            &timing,
+            0.0005,
+        )
+    };
+    let text = deck(&netlist.ports).unwrap();
+    eprintln!("{text}");
+    for line in [
+        ".lib \"/kit/sky130.lib.spice\" tt",
+        ".temp 25",
+        "xinv a 0 0 vpwr vpwr y icsv_inv_1",
+        "set num_threads=1",
+        "va a 0 pulse(0 1.8 2.000000e-10 1.000000e-10 1.000000e-10 1.900000e-9 4.200000e-8)",
+        "cload y 0 5.000000e-16",
+        "meas tran falling_charge integ i(vpwr) from=1.000000e-10 to=2.100000e-9",
+        "meas tran rising_charge integ i(vpwr) from=2.100000e-9 to=4.100000e-9",
+        "meas tran rising_output find v(y) at=4.100000e-9",
+    ] {
+        assert!(text.contains(line), "the deck lacks '{line}'");
+    }
+    let mut unknown = netlist.ports.clone();
+    unknown.push("KAPWR".to_string());
+    refused("an unknown port", deck(&unknown));
+    let without_output: Vec<String> = netlist
+        .ports
+        .iter()
+        .filter(|port| *port != "Y")
+        .cloned()
+        .collect();
+    refused("a missing output", deck(&without_output));
+
+    // The ramp, transition over 0.6, must stay under a tenth of the 1.9 ns from edge to window end
+    assert!(EdgeTiming::new(0.1139).is_ok());
+    refused("a transition of zero", EdgeTiming::new(0.0));
+    refused("a transition of nan", EdgeTiming::new(f64::NAN));
+    refused(
+        "a transition just past what the window allows",
+        EdgeTiming::new(0.1141),
+    );
+}
+
+/// The small Liberty text with power tables whose first row is given; the energy point is 0.01 ns, 0.0005 pF.
+fn power_snippet(rise: &str, fall: &str) -> String {
+    let template = "    power_lut_template (energy_2x2) {
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+        index_1 (\"0.01, 0.1\");
+        index_2 (\"0.0005, 0.01\");
+    }
+    cell (icsv_inv_1) {";
+    let power = format!(
+        "            internal_power () {{
+                related_pin : A;
+                rise_power (energy_2x2) {{
+                    values (\"{rise}\", \"1, 1\");
+                }}
+                fall_power (energy_2x2) {{
+                    values (\"{fall}\", \"1, 1\");
+                }}
+            }}
+            timing () {{"
+    );
+    SNIPPET
+        .replace("    cell (icsv_inv_1) {", template)
+        .replace("            timing () {", &power)
+}
+
+#[test]
+fn edge_check_fails_exchanged_tables_signs_and_points() {
+    eprintln!("checking edge energies against a small library, then an exchanged, a mismatched and an indistinct one");
+    let text = power_snippet("0.0077, 1", "-0.0012, 1");
+    let library = parse_library(&text).unwrap();
+    let energies = EdgeEnergies {
+        transition: 0.01,
+        load: 0.0005,
+        rising: 0.0075,
+        falling: -0.0013,
+    };
+    check_edges(&library, &energies).unwrap();
+
+    let exchanged = parse_library(&exchange_power_tables(&text).unwrap()).unwrap();
+    assert_eq!(
+        power_tables(&exchanged).unwrap().0.at((0, 0)).unwrap(),
+        -0.0012
+    );
+    refused("exchanged tables", check_edges(&exchanged, &energies));
+    refused(
+        "a falling energy of the other sign",
+        check_edges(
+            &library,
+            &EdgeEnergies {
+                falling: 0.0013,
+                ..energies
+            },
+        ),
+    );
+    refused(
+        "energies from another point",
+        check_edges(
+            &library,
+            &EdgeEnergies {
+                load: 0.01,
+                ..energies
+            },
+        ),
+    );
+
+    // Edges too alike to tell apart fail even though each lies within the bound
+    let alike = parse_library(&power_snippet("0.0077, 1", "0.0070, 1")).unwrap();
+    refused(
+        "edges too alike",
+        check_edges(
+            &alike,
+            &EdgeEnergies {
+                rising: 0.0077,
+                falling: 0.0070,
+                ..energies
+            },
+        ),
+    );
+
+    refused(
+        "a library without the inverter",
+        exchange_power_tables(SNIPPET.replace("icsv_inv_1", "icsv_nand2_1").as_str()),
+    );
+    refused(
+        "a cell without power tables",
+        exchange_power_tables(SNIPPET),
+    );
 }
 
 #[test]
