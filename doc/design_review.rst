@@ -167,5 +167,6 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - The tie strips are 0.31 µm wide, half of li.3 from each side of the site. The n-tap licons sit at the top
        of the n-tap and the p-tap licons at the bottom of the p-tap, next to their rails. The n-tie counts
        117.97 Ω and the p-tie 317.99 Ω, against the kit's 122.97 Ω and 617.41 Ω.
-     - the tap bench's two ``[[spec]]`` rows against the kit tap's counted figures, and the generator's ``ties``
+     - the tap bench's two ``[[spec]]`` rows against the kit tap's counted figures in ``signoff run
+       signoff/icsv.toml`` on commit b283359, which report 117.972 mV and 317.995 mV, and the generator's ``ties``
        tests

@@ -139,8 +139,10 @@ The tie cell's nfet stands at the left, against the VGND rail's li1, and its pfe
 rail's li1. Each device drives the other's gate. LO crosses the cell on the met1 track at y = 1.295 µm and HI on the
 one at y = 2.035 µm, so the two nets never meet on li1.
 
-The tap has a p-tap under psdm and an n-tap under nsdm and nwell, each tied to its rail through li1. It keeps the logic
-cells' implants in the rail bands, so that a flipped row above or below never counter-dopes it.
+The tap has a p-tap under psdm and an n-tap under nsdm and nwell, each tied to its rail through an li1 strip of 0.31 µm,
+which leaves half of li.3 to each side of the site. Each tap's two licons sit at its rail's end, so that the strip
+from the rail is short. The tap keeps the logic cells' implants in the rail bands, so that a flipped row above or
+below never counter-dopes it.
 
 Before a cell is written, the generator checks the li1 of every pair of nets against li.3 and the gate contacts against
 licon.14, each layer is merged into outlines, and a cell whose nsdm and psdm overlap, or whose layer would enclose a
@@ -226,6 +228,16 @@ energy is C·V² of the output's own capacitance at the smallest transition. Lea
 at the supply. A figure passes within a factor of √2, so a figure off by a factor of 2 fails, and the delay and
 leakage checks also fail if the other edge or input state would pass.
 
+The energy of each edge is also simulated a second way, in one ngspice run of the extracted inverter at the
+smallest transition and load. A rises and falls 2 ns later, and ngspice integrates the VPWR current over a 2 ns
+window around each edge. The edge's energy is VDD times that charge, less the leakage over the window and, on the
+rising output, the load's C·V². The output must have settled within 1 % of the supply at each window's end.
+rise_power must match the rising output and fall_power the falling output, each within √2 and of the same sign,
+and each must lie outside √2 of the other edge's figure. fall_power is negative at this point, because charge
+flows back into VPWR as A rises. The test also exchanges the two tables in a copy of the Liberty and fails unless
+that copy is refused. This run uses the characteriser's netlist, models and simulator, so it checks the windows,
+the edges, the signs, the units and the subtractions, and the C·V² row above checks the size independently.
+
 | figure | point | second value | Liberty | ratio |
 |---|---|---|---|---|
 | icsv_inv_1 A capacitance (fF) | tt | 3.203 | 2.831 | 0.884 |
@@ -237,10 +249,13 @@ leakage checks also fail if the other edge or input state would pass.
 | icsv_inv_1 cell_fall (ps) | 10 ps, 32.2 fF | 95.6 | 101.2 | 1.059 |
 | icsv_inv_1 cell_rise (ps) | 10 ps, 32.2 fF | 156.0 | 175.0 | 1.122 |
 | icsv_inv_1 rise plus fall energy (fJ) | 10 ps, 0.5 fF | 5.585 | 6.426 | 1.151 |
+| icsv_inv_1 rise_power (fJ) | 10 ps, 0.5 fF | 7.653 | 7.654 | 1.000 |
+| icsv_inv_1 fall_power (fJ) | 10 ps, 0.5 fF | -1.228 | -1.227 | 0.999 |
 | icsv_inv_1 leakage with A high (nW) | tt | 0.5268 | 0.5268 | 1.000 |
 | icsv_inv_1 leakage with A low (nW) | tt | 0.003498 | 0.003498 | 1.000 |
 
-The ratios are from that test on commit 5202d96. The leakage rows agree exactly because the second run uses
+The ratios are from that test on commit 5202d96, and the rise_power and fall_power rows from that test on commit
+b283359. The leakage rows agree exactly because the second run uses
 the same model at the same bias, so they check the state, the unit and the sign rather than the model.
 
 ## The tie cell's start-up
@@ -269,21 +284,42 @@ of `conb_upset` from that run.
 ## The tap's ties
 
 `benches/tap_ties.sp` forces 1 mA through each tie of icsv_tap and reports how far each body moves from its rail.
-Two `[[spec]]` rows bound each drop to 10 mV at both corners. The bound is not met, and both rows stand open in
-`signoff/pending`.
+The bound is the kit's own one-site tap, `sky130_fd_sc_hd__tapvpwrvgnd_1`, run through the same bench, so icsv_tap
+must tie each well at least as firmly. Each `[[spec]]` row's bound is the kit tap's drop rounded up to 0.1 mV.
 
-| row | tie | tt_025C_1v80 (mV) | ss_100C_1v60 (mV) | bound (mV) |
-|---|---|---|---|---|
-| tap_vpb_tie | VPB to VPWR | 130.1 | 130.1 | 10 |
-| tap_vnb_tie | VNB to VGND | 329.1 | 329.1 | 10 |
+| row | tie | icsv_tap, tt_025C_1v80 (mV) | icsv_tap, ss_100C_1v60 (mV) | kit tap (mV) | bound (mV) |
+|---|---|---|---|---|---|
+| tap_vpb_tie | VPB to VPWR | 117.972 | 117.972 | 122.974 | 123.0 |
+| tap_vnb_tie | VNB to VGND | 317.995 | 317.995 | 617.410 | 617.5 |
 
 Sign-off extracts the tap, which has no transistor, with each tie as a 1 mΩ wire, even with `parasitics = "rc"`.
-So the bench runs on `cells/icsv_tap.rc.spice`, a tie netlist counted by hand from the drawn tap and the typical
-values in the extract section of the kit's Magic tech file, which `extracted` names for the tap. It leaves out the
-well and substrate resistance, so the real drops are larger. A one-site tap holds two licons on each tap
-diffusion, and a licon on an n-tap is 185 Ω and on a p-tap 585 Ω, so the contacts alone drop 92 mV and 293 mV at
-1 mA. No tap of one site can meet the bound. The figures are from `signoff run signoff/icsv.toml` on commit
-5202d96.
+So the bench runs on tie netlists counted from the layout, `cells/icsv_tap.rc.spice` for icsv_tap, which `extracted`
+names for the tap, and `benches/sky130_fd_sc_hd__tapvpwrvgnd_1.rc.spice` for the kit's tap. Both are counted by
+one rule with the typical values of the extract section of the kit's Magic tech file. A tie is the rail's mcon,
+then the li1 from the mcon's centre to the nearest licon, then the licons as a ladder with the li1 between them.
+Squares are counted along the strip's centreline, each stretch over the width of the li1 that it runs in. Well
+and substrate resistance is left out, so the real drops are larger. The drops do not change with the corner,
+because the netlists hold resistors only.
+
+| resistor | icsv_tap n-tie (Ω) | kit n-tie (Ω) | icsv_tap p-tie (Ω) | kit p-tie (Ω) |
+|---|---|---|---|---|
+| mcon | 9.3 | 9.3 | 9.3 | 9.3 |
+| li1 from the mcon to the first licon | 14.45 (1.129 squares) | 18.03 (1.409 squares) | 14.45 (1.129 squares) | 23.11 (1.805 squares) |
+| first licon | 185 | 185 | 585 | 585 |
+| li1 to the second licon | 7.02 (0.548 square) | 13.02 (1.017 squares) | 7.02 (0.548 square) | none |
+| second licon | 185 | 185 | 585 | none |
+| tie | 117.97 | 122.97 | 317.99 | 617.41 |
+
+The n-tie's margin over the kit's is 5.0 Ω, or 4 %. It comes from a wider strip (0.31 µm against the kit's 0.29 µm)
+and the licons at the top of the n-tap, 0.195 µm of strip from the rail's edge where the kit's first licon is
+0.355 µm away. icsv_tap's first layout, with 0.17 µm strips and its licons centred on each tap, counted 130.09 Ω
+and 329.07 Ω.
+
+The generator's `ties` tests count both taps again from their layouts, icsv_tap from its drawing and the kit's
+from the kit's GDS, and compare each tie with its netlist within 0.1 Ω. They also check that each bound is the
+kit tap's drop rounded up. `make kit-tap` runs the kit's netlist through the bench and prints its two drops. The
+icsv figures are from `signoff run signoff/icsv.toml` on commit b283359, and the kit's from `make kit-tap` on the
+same commit.
 
 ## The routed block
 
@@ -467,11 +503,11 @@ then.
 | `crates/geometry` | the Manhattan geometry core: rectangles, polygons and regions in nanometres |
 | `crates/technology` | readers for the Magic tech file and the KLayout deck |
 | `crates/formats` | GDS through gds21 and LEF through lef21 |
-| `crates/generator` | `icsv-gen`, one source file for each cell family, and `icsv-tracks` |
+| `crates/generator` | `icsv-gen`, one source file for each cell family, `icsv-tracks`, and the count of a tap's ties |
 | `crates/characterizer` | `icsv-char`, its Liberty and Verilog writers, and `icsv-compare` |
 | `template/icsv.toml` | the template |
 | `cells/` | `library.toml` (names, ports, functions, sizes), the hand-written CDL of each cell, `characterise.toml` (the table grids) and the tap's tie netlist |
-| `benches/` | SPICE testbenches that sign-off runs |
+| `benches/` | SPICE testbenches that sign-off runs, and the kit tap's tie netlist that bounds the tap's bench |
 | `block/` | the routed block's RTL, SDC and flow settings, and the platform overlay |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, equal to the built ones |
 | `signoff/` | `icsv.toml`, the locked `icsv.limits.toml`, and `pending` |
@@ -505,7 +541,7 @@ The whole run takes about seven minutes on 2 cores, well inside the 60 minutes t
 
 | test | what it shows |
 |---|---|
-| `second_calculation`, energy | The second calculation compares rise_power plus fall_power, so it catches a factor of 2 but not rise_power and fall_power swapped. The input capacitance check has the same limit, because rise and fall capacitance are nearly equal. |
+| `second_calculation`, input capacitance | The second calculation compares each pin's capacitance, and its rise and fall capacitance are nearly equal, so it cannot tell them apart if they are swapped. |
 | `formats` LEF test of a missing number | lef21 0.2.0 names the line of the token after the missing number, so the error points one line late. The test stands, marked ignored, until the reader can name the right line. |
 
 ## Packages
