@@ -63,7 +63,10 @@ fn pin_line(line: &str) -> Result<Option<PinLine>, String> {
             _ => Err(format!("unread path line: {line}")),
         };
     };
-    let Some(cell) = cell.strip_prefix('(').and_then(|cell| cell.strip_suffix(')')) else {
+    let Some(cell) = cell
+        .strip_prefix('(')
+        .and_then(|cell| cell.strip_suffix(')'))
+    else {
         return Err(format!("unread path line: {line}"));
     };
     let numbers = words[..at]
@@ -74,7 +77,11 @@ fn pin_line(line: &str) -> Result<Option<PinLine>, String> {
     let (instance, pin) = name.rsplit_once('/').unwrap_or(("", name));
     Ok(Some(PinLine {
         numbers,
-        edge: if words[at] == "^" { Edge::Rise } else { Edge::Fall },
+        edge: if words[at] == "^" {
+            Edge::Rise
+        } else {
+            Edge::Fall
+        },
         instance: instance.to_string(),
         pin: pin.to_string(),
         cell: cell.to_string(),
@@ -103,8 +110,15 @@ fn path_stages(report: &str) -> Result<(Vec<Stage>, f64), String> {
             continue;
         }
         match (pending.take(), pin.numbers.as_slice()) {
-            (None, [slew, _wire, _time]) => pending = Some(PinLine { numbers: vec![*slew], ..pin }),
-            (Some(input), [_fanout, load, _slew, delay, _time]) if input.instance == pin.instance => {
+            (None, [slew, _wire, _time]) => {
+                pending = Some(PinLine {
+                    numbers: vec![*slew],
+                    ..pin
+                })
+            }
+            (Some(input), [_fanout, load, _slew, delay, _time])
+                if input.instance == pin.instance =>
+            {
                 stages.push(Stage {
                     cell: pin.cell,
                     input: input.pin,
@@ -256,8 +270,8 @@ fn macro_areas() -> BTreeMap<String, f64> {
     let square = |width: i64, height: i64| width as f64 * height as f64 / 1e6;
     for entry in std::fs::read_dir(root().join("lef")).unwrap() {
         let path = entry.unwrap().path();
-        let library = formats::read_lef(&path)
-            .unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+        let library =
+            formats::read_lef(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
         for cell in library.macros {
             areas.insert(cell.name, square(cell.size.0, cell.size.1));
         }
@@ -320,10 +334,8 @@ fn area_and_utilisation_follow_from_the_cell_counts() {
     );
 
     // Compare with the flow's figures before and after filling
-    let (route_area, route_percent) =
-        design_area(&read(&block("logs", "5_2_route.log"))).unwrap();
-    let (final_area, final_percent) =
-        design_area(&read(&block("logs", "6_report.log"))).unwrap();
+    let (route_area, route_percent) = design_area(&read(&block("logs", "5_2_route.log"))).unwrap();
+    let (final_area, final_percent) = design_area(&read(&block("logs", "6_report.log"))).unwrap();
     eprintln!("flow: {route_area} um2 at {route_percent} % routed, {final_area} um2 at {final_percent} % filled");
     assert!((logic - route_area).abs() <= 1.0);
     assert!((100.0 * logic / core - route_percent).abs() <= 1.0);
@@ -346,7 +358,9 @@ fn garbled_path_reports_fail() {
 
     eprintln!("a path that ends on an input pin");
     let report = "                    0.0576    0.0003    1.0784 ^ _160_/A (icsv_inv_1)\n   2.5   data arrival time\n";
-    assert!(path_stages(report).unwrap_err().contains("ends on an input"));
+    assert!(path_stages(report)
+        .unwrap_err()
+        .contains("ends on an input"));
 
     eprintln!("a path with no arrival line");
     let report = "                    0.0576    0.0003    1.0784 ^ _160_/A (icsv_inv_1)\n\

@@ -1049,6 +1049,11 @@ fn apart(figure: &str, second: f64, other: f64) -> Result<(), String> {
     let ratio = other / second;
     let (second_text, other_text) = (significant(second), significant(other));
     eprintln!("  {figure} swapped | second {second_text} | other Liberty {other_text} | ratio {ratio:.3} | must lie outside {BOUND:.3}");
+    if ratio.is_nan() {
+        return Err(format!(
+            "{figure}: the swapped figure {other_text} cannot be set against {second_text}"
+        ));
+    }
     if within(ratio, BOUND) {
         return Err(format!("{figure}: the swapped figure {other_text} also lies within {BOUND:.3} of {second_text}"));
     }
@@ -2109,6 +2114,9 @@ fn signed_bound_takes_either_sign_and_refuses_a_mismatch() {
     assert!(apart("swap", -1.0, 1.0).is_ok());
     assert!(apart("swap", -1.0, -BOUND * (1.0 - limit)).is_err());
     assert!(apart("swap", -1.0, -BOUND * (1.0 + limit)).is_ok());
+    assert!(apart("not a number", f64::NAN, 1.0).is_err());
+    assert!(apart("not a number", 1.0, f64::NAN).is_err());
+    assert!(apart("zeros", 0.0, 0.0).is_err());
 }
 
 /// Measures as ngspice prints them for the edge deck
