@@ -1,12 +1,14 @@
 // Kit technology data
 
 mod deck;
+mod devices;
 mod error;
 mod magic;
 mod paths;
 mod rules;
 
 pub use deck::KlayoutDeck;
+pub use devices::{Condition, ExtractDevice, Places, Relation};
 pub use error::TechError;
 pub use magic::MagicTech;
 pub use paths::{default_deck_path, default_tech_path};

@@ -5,6 +5,7 @@ use std::path::Path;
 
 use formats::GdsLayer;
 
+use crate::devices::{read_extract_devices, read_type_places, ExtractDevice, Places};
 use crate::paths::default_tech_path;
 use crate::rules::{divide_exactly, RuleBook, RuleStatement};
 use crate::TechError;
@@ -28,7 +29,12 @@ pub struct MagicTech {
     rules: RuleBook,
     areas: RuleBook,
     resistances: Vec<Resistance>,
+    devices: Vec<ExtractDevice>,
+    type_places: Option<BTreeMap<String, Places>>,
 }
+
+/// The CIF layer of style gdsii that writes the standard-cell area.
+const STANDARD_CELL_LAYER: &str = "STDCELL";
 
 impl MagicTech {
     /// Read and parse a tech file.
@@ -101,9 +107,30 @@ impl MagicTech {
         }
 
         // Extraction values, when the file has an extract section
-        let resistances = match sections.iter().find(|section| section.name == "extract") {
-            Some(_) => read_resistances(only_section(&sections, "extract", origin)?, origin)?,
-            None => Vec::new(),
+        let (resistances, devices) = match sections.iter().find(|section| section.name == "extract")
+        {
+            Some(_) => {
+                let extract = only_section(&sections, "extract", origin)?;
+                (
+                    read_resistances(extract, origin)?,
+                    read_extract_devices(extract, origin)?,
+                )
+            }
+            None => (Vec::new(), Vec::new()),
+        };
+
+        // Input types, when the file has a cifinput section and a standard-cell area
+        let marker = layers.get(STANDARD_CELL_LAYER).map(|(layer, _)| *layer);
+        let type_places = match (
+            sections.iter().find(|section| section.name == "cifinput"),
+            marker,
+        ) {
+            (Some(_), Some(marker)) => Some(read_type_places(
+                only_section(&sections, "cifinput", origin)?,
+                origin,
+                marker,
+            )?),
+            _ => None,
         };
 
         Ok(MagicTech {
@@ -114,6 +141,8 @@ impl MagicTech {
             rules: reader.rules,
             areas: reader.areas,
             resistances,
+            devices,
+            type_places,
         })
     }
 
@@ -220,6 +249,38 @@ impl MagicTech {
         self.resistance(ResistanceKind::Contact, type_name)
     }
 
+    /// The `device` lines of the default extract style, in file order.
+    pub fn extract_devices(&self) -> Result<&[ExtractDevice], TechError> {
+        if self.devices.is_empty() {
+            return Err(TechError::MissingEntry {
+                origin: self.origin.clone(),
+                what: "device line in the default extract style".to_string(),
+            });
+        }
+        Ok(&self.devices)
+    }
+
+    /// Where the default cifinput style can read a Magic type: under the standard-cell area
+    /// (the GDS pair of CIF layer STDCELL in style gdsii), elsewhere, or both.
+    pub fn type_places(&self, type_name: &str) -> Result<Places, TechError> {
+        let places = self
+            .type_places
+            .as_ref()
+            .ok_or_else(|| TechError::MissingEntry {
+                origin: self.origin.clone(),
+                what: format!(
+                    "cifinput section, or CIF layer {STANDARD_CELL_LAYER} in style gdsii"
+                ),
+            })?;
+        places
+            .get(type_name)
+            .copied()
+            .ok_or_else(|| TechError::MissingEntry {
+                origin: self.origin.clone(),
+                what: format!("layer {type_name} in the default cifinput style"),
+            })
+    }
+
     fn resistance(&self, kind: ResistanceKind, type_name: &str) -> Result<f64, TechError> {
         let found: Vec<&Resistance> = self
             .resistances
@@ -288,28 +349,14 @@ struct Resistance {
 }
 
 /// Reads the `resist` and `contact` lines of the first extract style that apply to its default variant.
-///
-/// Magic extracts with the first style unless told otherwise, and a `variants` line limits the lines
-/// after it to the variants that it lists, `()` being the style's plain name and `*` all of them.
 fn read_resistances(section: &Section, origin: &str) -> Result<Vec<Resistance>, TechError> {
     let mut resistances = Vec::new();
-    let mut styles = 0;
-    let mut applies = true;
-    for line in &section.lines {
+    for line in default_style_lines(section, origin, "extract")? {
         let words: Vec<&str> = line.text.split_whitespace().collect();
         match words[..] {
-            ["style", ..] => {
-                styles += 1;
-                applies = true;
-            }
-            _ if styles != 1 => {}
-            ["variants", ..] => {
-                let listed = words[1..].join("");
-                applies = listed == "*" || listed.split(',').any(|variant| variant == "()");
-            }
             // A type marked None is no electrical node
             ["resist", _, "None"] => {}
-            ["resist", types, value, ..] | ["contact", types, value] if applies => {
+            ["resist", types, value, ..] | ["contact", types, value] => {
                 let kind = if words[0] == "resist" {
                     ResistanceKind::Sheet
                 } else {
@@ -342,23 +389,54 @@ fn read_resistances(section: &Section, origin: &str) -> Result<Vec<Resistance>, 
             _ => {}
         }
     }
-    if styles == 0 {
-        return Err(TechError::MissingEntry {
-            origin: origin.to_string(),
-            what: "style in the extract section".to_string(),
-        });
-    }
     Ok(resistances)
 }
 
+/// The lines of a section's first style that apply to that style's default variant.
+///
+/// Magic reads with the first style unless told otherwise, and a `variants` line limits the lines
+/// after it to the variants that it lists, `()` being the style's plain name and `*` all of them.
+pub(crate) fn default_style_lines<'a>(
+    section: &'a Section,
+    origin: &str,
+    what: &str,
+) -> Result<Vec<&'a Line>, TechError> {
+    let mut lines = Vec::new();
+    let mut styles = 0;
+    let mut applies = true;
+    for line in &section.lines {
+        let words: Vec<&str> = line.text.split_whitespace().collect();
+        match words[..] {
+            ["style", ..] => {
+                styles += 1;
+                applies = true;
+            }
+            _ if styles != 1 => {}
+            ["variants", ..] => {
+                let listed = words[1..].join("");
+                applies = listed == "*" || listed.split(',').any(|variant| variant == "()");
+            }
+            _ if applies => lines.push(line),
+            _ => {}
+        }
+    }
+    if styles == 0 {
+        return Err(TechError::MissingEntry {
+            origin: origin.to_string(),
+            what: format!("style in the {what} section"),
+        });
+    }
+    Ok(lines)
+}
+
 #[derive(Clone, Debug)]
-struct Line {
-    number: usize,
-    text: String,
+pub(crate) struct Line {
+    pub(crate) number: usize,
+    pub(crate) text: String,
 }
 
 impl Line {
-    fn garbled(&self, origin: &str, reason: impl Into<String>) -> TechError {
+    pub(crate) fn garbled(&self, origin: &str, reason: impl Into<String>) -> TechError {
         TechError::Garbled {
             origin: origin.to_string(),
             line: self.number,
@@ -404,7 +482,7 @@ fn logical_lines(text: &str, origin: &str) -> Result<Vec<Line>, TechError> {
     }
 }
 
-struct Section {
+pub(crate) struct Section {
     name: String,
     header: Line,
     lines: Vec<Line>,

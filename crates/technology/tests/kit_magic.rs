@@ -288,3 +288,60 @@ fn tie_resistances_are_in_ohms() {
     assert_eq!(kit().contact_resistance_ohm("nsc").unwrap(), 185.0);
     assert_eq!(kit().contact_resistance_ohm("psc").unwrap(), 585.0);
 }
+
+#[test]
+fn narrow_standard_cell_nfets_extract_as_special_nfet() {
+    let devices = kit().extract_devices().unwrap();
+    let models_at = |type_name: &str, width_um: f64| -> Vec<&str> {
+        devices
+            .iter()
+            .filter(|device| device.class == "msubcircuit")
+            .filter(|device| device.types.iter().any(|name| name == type_name))
+            .filter(|device| device.applies(width_um, 0.15) == Some(true))
+            .map(|device| device.model.as_str())
+            .collect()
+    };
+    assert_eq!(
+        models_at("scnfet", 0.415),
+        ["sky130_fd_pr__special_nfet_01v8"]
+    );
+    assert_eq!(models_at("scnfet", 0.42), ["sky130_fd_pr__nfet_01v8"]);
+    assert_eq!(models_at("nfet", 0.42), ["sky130_fd_pr__nfet_01v8"]);
+    assert!(models_at("nfet", 0.415).is_empty());
+    assert_eq!(
+        models_at("scpfethvt", 0.415),
+        ["sky130_fd_pr__special_pfet_01v8_hvt"]
+    );
+    assert_eq!(models_at("scpfet", 0.36), ["sky130_fd_pr__pfet_01v8"]);
+}
+
+#[test]
+fn only_the_extract_styles_default_variant_is_read() {
+    // The (orig) variant names the same models as plain mosfets, which must not appear
+    let devices = kit().extract_devices().unwrap();
+    let nfet_lines: Vec<usize> = devices
+        .iter()
+        .filter(|device| device.model == "sky130_fd_pr__nfet_01v8")
+        .map(|device| device.line)
+        .collect();
+    assert_eq!(nfet_lines.len(), 1, "{nfet_lines:?}");
+}
+
+#[test]
+fn standard_cell_types_are_read_under_the_area_marker_only() {
+    let places = |name: &str| kit().type_places(name).unwrap();
+    for name in ["scnfet", "scpfet", "scpfethvt"] {
+        assert!(
+            places(name).standard_cell && !places(name).elsewhere,
+            "{name}"
+        );
+    }
+    for name in ["nfet", "pfet", "pfethvt"] {
+        assert!(
+            !places(name).standard_cell && places(name).elsewhere,
+            "{name}"
+        );
+    }
+    assert!(places("nfetlvt").standard_cell && places("nfetlvt").elsewhere);
+    assert!(kit().type_places("nokit_fet").is_err());
+}
