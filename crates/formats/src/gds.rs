@@ -125,6 +125,100 @@ pub fn read_gds(path: &Path) -> Result<GdsFile, FormatError> {
     Ok(file)
 }
 
+/// Every coordinate that a GDS file stores, in its own database units.
+///
+/// Nothing is converted, so a coordinate that is no whole nanometre is kept as it is.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct GdsCoordinates {
+    pub library: String,
+    /// Nanometres per database unit as an exact ratio, numerator then denominator.
+    pub nm_per_unit: (i64, i64),
+    pub structures: Vec<StructureCoordinates>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct StructureCoordinates {
+    pub name: String,
+    pub elements: Vec<ElementCoordinates>,
+}
+
+/// The points of one element in file order, a boundary's closing point left out.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ElementCoordinates {
+    /// The element's position in its structure, counting from 1.
+    pub number: usize,
+    /// The kind and layer, such as `BOUNDARY on 67/20`.
+    pub kind: String,
+    pub points: Vec<(i64, i64)>,
+    /// Columns and rows of an AREF, whose points are its origin and its two lattice corners.
+    pub array: Option<(u32, u32)>,
+}
+
+/// Reads every structure's coordinates without converting them.
+pub fn read_gds_coordinates(path: &Path) -> Result<GdsCoordinates, FormatError> {
+    let mut bytes = std::fs::read(path).map_err(|error| FormatError::io(path, error))?;
+    replace_impossible_dates(&mut bytes);
+    let library = decode_stream(bytes).map_err(|message| FormatError::gds(path, message))?;
+
+    let meters = library.units.db_unit();
+    let scale = Scale::from_meters(meters).ok_or_else(|| {
+        FormatError::gds(
+            path,
+            format!("database unit of {meters:e} m is not an exact ratio of nanometres"),
+        )
+    })?;
+
+    let structures = library
+        .structs
+        .iter()
+        .map(|structure| StructureCoordinates {
+            name: structure.name.clone(),
+            elements: structure
+                .elems
+                .iter()
+                .enumerate()
+                .map(|(index, element)| element_coordinates(index + 1, element))
+                .collect(),
+        })
+        .collect();
+    Ok(GdsCoordinates {
+        library: library.name.clone(),
+        nm_per_unit: (scale.numerator, scale.denominator),
+        structures,
+    })
+}
+
+fn element_coordinates(number: usize, element: &GdsElement) -> ElementCoordinates {
+    let pairs = |points: &[GdsPoint]| -> Vec<(i64, i64)> {
+        points
+            .iter()
+            .map(|point| (point.x as i64, point.y as i64))
+            .collect()
+    };
+    let (mut points, array) = match element {
+        GdsElement::GdsBoundary(boundary) => (pairs(&boundary.xy), None),
+        GdsElement::GdsPath(path) => (pairs(&path.xy), None),
+        GdsElement::GdsBox(element) => (pairs(&element.xy), None),
+        GdsElement::GdsNode(node) => (pairs(&node.xy), None),
+        GdsElement::GdsTextElem(text) => (pairs(std::slice::from_ref(&text.xy)), None),
+        GdsElement::GdsStructRef(reference) => (pairs(std::slice::from_ref(&reference.xy)), None),
+        GdsElement::GdsArrayRef(array) => (
+            pairs(&array.xy),
+            Some((array.cols.max(0) as u32, array.rows.max(0) as u32)),
+        ),
+    };
+    let closed = matches!(element, GdsElement::GdsBoundary(_) | GdsElement::GdsBox(_));
+    if closed && points.len() > 1 && points.first() == points.last() {
+        points.pop();
+    }
+    ElementCoordinates {
+        number,
+        kind: element_kind(element),
+        points,
+        array,
+    }
+}
+
 fn encode_library(library: &str, cells: &[Cell]) -> Result<Vec<u8>, String> {
     let mut gds = GdsLibrary::new(library);
     gds.units = GdsUnits::new(1e-3, 1e-9);

@@ -294,3 +294,39 @@ fn empty_text_fails_without_panic() {
     cell.add_label(LI1_LABEL, "", Point::new(0, 0));
     assert!(write_gds(&scratch("blank.gds"), "lib", &[cell]).is_err());
 }
+
+#[test]
+fn coordinates_are_kept_in_database_units() {
+    let path = save_library(
+        "coordinates-half-nm.gds",
+        GdsUnits::new(5e-4, 5e-10),
+        vec![
+            boundary(&[(0, 0), (3, 0), (3, 2), (0, 2), (0, 0)]),
+            GdsElement::GdsArrayRef(GdsArrayRef {
+                name: "child".to_string(),
+                xy: [GdsPoint::new(1, 0), GdsPoint::new(7, 0), GdsPoint::new(1, 4)],
+                cols: 3,
+                rows: 2,
+                ..GdsArrayRef::default()
+            }),
+        ],
+    );
+    let file = formats::read_gds_coordinates(&path).unwrap();
+    assert_eq!(file.nm_per_unit, (1, 2));
+    let elements = &file.structures[0].elements;
+    assert_eq!(elements[0].points, [(0, 0), (3, 0), (3, 2), (0, 2)]);
+    assert_eq!(elements[0].kind, "BOUNDARY on 67/20");
+    assert_eq!(elements[1].points, [(1, 0), (7, 0), (1, 4)]);
+    assert_eq!(elements[1].array, Some((3, 2)));
+    assert_eq!(elements[1].number, 2);
+}
+
+#[test]
+fn coordinates_of_a_truncated_file_fail() {
+    let path = scratch("coordinates-truncated.gds");
+    write_gds(&path, "lib", &[sample_cell()]).unwrap();
+    let bytes = std::fs::read(&path).unwrap();
+    std::fs::write(&path, &bytes[..bytes.len() / 2 + 1]).unwrap();
+    assert!(formats::read_gds_coordinates(&path).is_err());
+    assert!(formats::read_gds_coordinates(&scratch("coordinates-absent.gds")).is_err());
+}
