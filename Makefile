@@ -5,14 +5,15 @@ GENERATOR := target/release/icsv-gen
 CHARACTERISER := target/release/icsv-char
 COMPARE := target/release/icsv-compare
 TRACKS := target/release/icsv-tracks
+ICSIEVE := target/release/icsieve
 KIT_LIB ?= $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views extract characterise copies compare kit-tap test platform block check clean
+.PHONY: all views extract characterise copies compare kit-tap netgen-lvs sieve hd-report test platform block check clean
 
 all: characterise
 
-$(GENERATOR) $(CHARACTERISER) $(COMPARE) $(TRACKS) &: $(SOURCES)
+$(GENERATOR) $(CHARACTERISER) $(COMPARE) $(TRACKS) $(ICSIEVE) &: $(SOURCES)
 	$(CARGO) build --release --locked
 
 views: $(GENERATOR) template/icsv.toml cells/library.toml
@@ -53,6 +54,26 @@ kit-tap:
 		{ echo "kit-tap: the bench did not measure both drops, see build/kit_tap/tap_ties.log"; exit 1; }
 	grep -E "^(vpb|vnb)_drop_mv" build/kit_tap/tap_ties.log
 
+# Every cell of cells/library.toml extracted by Magic and compared in netgen under the kit's setup
+LVS_CELLS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' cells/library.toml)
+
+netgen-lvs: views
+	bash tests/lvs/compare.sh $(LVS_CELLS)
+
+# icsieve on the built library. The tap's schematic ties its wells through the ntap1 and ptap1
+# elements that sign-off's lvs reads as wires, and no sky130 extraction names them, so models
+# reads the schematics of the other cells.
+SCHEMATICS := $(filter-out cells/icsv_tap.cdl,$(wildcard cells/*.cdl))
+
+sieve: views $(ICSIEVE)
+	$(ICSIEVE) names build/icsv.gds --cells cells/library.toml
+	$(ICSIEVE) grid build/gds
+	$(ICSIEVE) models $(SCHEMATICS)
+
+# icsieve on sky130_fd_sc_hd, written to doc/hd_findings.txt; its findings gate nothing
+hd-report: $(ICSIEVE)
+	ICSIEVE=$(ICSIEVE) bash crates/icsieve/hd_report.sh doc/hd_findings.txt
+
 # Some tests read the characterised views and the routed block, so they run after both
 test: block
 	$(CARGO) test --release --locked
@@ -79,8 +100,10 @@ block: platform
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
 	@echo "block: wrote build/block/6_final.odb and build/block/6_final.gds"
 
-# Sign-off prints SIGNOFF PASS, OPEN or FAIL last, and exits non-zero only on FAIL or ERROR
-check: test
+# Tests, icsieve on icsv and the netgen LVS test, then sign-off. Sign-off prints SIGNOFF PASS,
+# OPEN or FAIL last, and exits non-zero only on FAIL or ERROR.
+check: test sieve netgen-lvs
+	bash tests/lvs/test_compare.sh
 	signoff run signoff/icsv.toml
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending

@@ -40,7 +40,9 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - blocks the release
      - ``icsieve models`` is the first catch. An own test extracts icsv_conb_1 with Magic and compares it in netgen
        with the kit's setup file. The entry that expects ``lvs`` to fail stays, pending with a 'tool:' reason.
-     - the two fault entries for the narrow-model fault (the issue that brings ``models``)
+     - the fault entries ``narrow_nfet_model`` (``icsieve models`` through ``make sieve``) and
+       ``narrow_nfet_model_netgen`` (``make netgen-lvs``), both caught; ``narrow_nfet_model_lvs`` stays in
+       ``signoff/pending`` under its 'tool:' row
    * - 4
      - ``icsieve wells`` on a bare pair from ``abut --write``, such as icsv_inv_1 beside icsv_nand2_1 flipped, finds
        an nwell with no n-tap and fails a correct library.
@@ -65,7 +67,8 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - causes a wrong result
      - Each command takes its expected cells from ``cells/library.toml`` or the LEF, and exits 2 when a listed cell
        has no file or nothing was checked.
-     - tests with an empty folder, a removed cell and a cut GDS (with the first command)
+     - the ``names``, ``grid`` and ``models`` tests of ``crates/icsieve``: an empty file, a missing file, a GDS cut
+       mid-record, a file with no structure, an empty folder and a folder without one listed cell each exit 2
    * - 8
      - With every gate contact in one row at the 0.48 µm poly pitch, the licons leave 0.31 µm, less than the
        0.51 µm that an li1 strip and two spaces need. The outputs of icsv_nand2_1 and icsv_aoi21_1 cannot cross

@@ -12,18 +12,19 @@ uses the same geometry code. Every icsv cell is rebuilt from source and signed o
 So far the project holds the foundation, the five central cells of the first release (icsv_inv_1, icsv_nand2_1,
 icsv_aoi21_1, icsv_conb_1 and icsv_tap) and icsv_buf_2, which the routed block needs, with their Liberty at tt and
 ss and their Verilog from `icsv-char`, and an adder and comparator block that OpenROAD places and routes with every
-row cell. The
-icsieve commands are not written yet. `signoff/pending` lists every cell, command, view and fault that is still to
-come.
+row cell. Three icsieve commands are written, `names`, `grid` and `models`, and they run on icsv in `make check`
+and on sky130_fd_sc_hd in `make hd-report`. `signoff/pending` lists every cell, command, view and fault that is
+still to come.
 
 ## Getting started
 
-You need the machine's EDA tools and process kit (see below). From a fresh clone, two commands set everything up:
+You need the machine's EDA tools and process kit (see below). From a fresh clone, `make` and `make check` set everything up:
 
 ```
-make          # build, write the layouts, extract them and characterise the cells into build/
-make check    # rebuild the views, run the tests, then sign off
-make copies   # copy the built LEF, Liberty and Verilog over the committed ones
+make            # build, write the layouts, extract them and characterise the cells into build/
+make check      # rebuild the views, run the tests, icsieve and the netgen test, then sign off
+make copies     # copy the built LEF, Liberty and Verilog over the committed ones
+make hd-report  # run icsieve on sky130_fd_sc_hd into doc/hd_findings.txt
 ```
 
 `make` writes these files:
@@ -66,6 +67,95 @@ holds a row. Read `signoff help` for its checks.
 `signoff/icsv.toml` configures the run and includes `signoff/icsv.limits.toml`, which is locked along with the rows
 of `signoff/pending`. You may narrow or drop a pending row once what it names is built and passes, and you may add
 only rows whose reason starts with 'tool:'. `signoff lock` compares the project with the locked copies.
+
+## icsieve
+
+icsieve reads a library's files with the kit's Magic tech file, which it finds at
+`$PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech` unless you name another with `--tech`. Every rule value, grid and device
+name comes from that file, so the commands run as typed.
+
+| command | checks | values from |
+|---|---|---|
+| `icsieve names merged.gds` | every structure name that the file holds more than once with different contents, and what differs | none |
+| `icsieve grid GDS...` | every vertex, path point, reference origin (each copy of an array) and label on the manufacturing grid | the `gridlimit` of the tech file's gdsii output style |
+| `icsieve models NETLIST...` | each device's netlisted model against the name that extraction gives it at its width, and W or L at the wrong unit scale | the tech file's `device` lines and its `cifinput` style |
+
+Each command prints one line for each finding on standard output, in the form
+`SUBJECT PLACE: RULE: MEASURED, needs REQUIRED; CAUSE`, and its progress and the number of subjects it checked on
+standard error. For example, a 0.36 µm nfet that a schematic names nfet_01v8 gives
+
+```
+icsv_conb_1 XMN cells/icsv_conb_1.cdl:6: extracted model: sky130_fd_pr__nfet_01v8 at w = 0.36 um, needs sky130_fd_pr__special_nfet_01v8; scnfet under areaid.standardc extracts as sky130_fd_pr__special_nfet_01v8 by the tech file's line 5818 (w<0.42)
+```
+
+| exit status | meaning |
+|---|---|
+| 0 | nothing found |
+| 1 | one finding or more |
+| 2 | an input is missing or cannot be read, a line cannot be parsed (the message names the file and line), a listed cell has no file, or nothing was checked |
+
+`grid` and `models` take files or folders. For a folder they check `NAME.gds` or `NAME.cdl` of every cell that
+`cells/library.toml` lists, or that another list names with `--cells` (a library TOML file, or a LEF file whose
+MACROs are the list). `names --cells LIST` requires every listed cell to be a structure of the file.
+
+### How models predicts a name
+
+`models` reads the `device` lines of the tech file's first extract style, in its default variant. A
+`device msubcircuit` line gives the model that extraction writes for some Magic types, with size conditions such as
+`w<0.42`. The tech file's first `cifinput` style, the one that reads the kit's GDS, says which types are read under
+the standard-cell area (areaid.standardc) and which elsewhere. For each device, `models` takes the types that extract
+as its netlisted model, keeps those that can be drawn where the device is, and predicts the model of the first line
+whose conditions its size meets.
+
+Every device is taken as drawn under areaid.standardc, as in a standard cell. Give `--outside-standard-cell` for
+other layouts. M elements may name their model by the kit CDL's short name, such as `nfet_01v8`. Sizes are in
+micrometres, as the kit's subcircuit models take them, so `w=360000u` is 0.36 µm and `w=0.36u` is a unit-scale
+finding. The least legal width and length are the smallest values of the tech file's rules diff/tap.2 and
+poly.1a. A size a million times that or more is also a unit-scale finding.
+
+Calls of the netlists' own subcircuits, devices of classes without size conditions (such as the kit's poly resistor,
+an `rsubcircuit`) and elements other than M and X are counted on standard error and not checked.
+
+### On icsv
+
+`make sieve`, which `make check` runs before sign-off, checks the built library:
+
+```
+target/release/icsieve names build/icsv.gds --cells cells/library.toml
+target/release/icsieve grid build/gds
+target/release/icsieve models SCHEMATICS
+```
+
+`models` reads every cell's schematic except the tap's. The tap's schematic ties its wells through the `ntap1` and
+`ptap1` elements that sign-off's lvs reads as wires. No sky130 extraction names them, so `models` reports both.
+
+### On sky130_fd_sc_hd
+
+`make hd-report` runs the three commands on the kit's merged GDS, CDL and SPICE and writes `doc/hd_findings.txt`,
+which CI prints and which does not gate it. A command that cannot run fails the report.
+
+| command | subjects | findings |
+|---|---|---|
+| `names` | 446 structure names | none |
+| `grid` | 446 structures | 16 points off the 5 nm grid in 9 cells |
+| `models` | 13,747 devices in the CDL and the SPICE | none |
+
+Every off-grid point lies on a label or pin purpose, none on a mask layer. Twelve are text labels on 64/5, 64/59
+and 68/5, such as VPWR at y = 2.598 µm in the seven lpflow_lsbuf isowell cells. The other four are the corners of
+a SUBPIN shape (122/16) in sky130_fd_sc_hd__a2111oi_1, from y = -0.067 to 0.103 µm. The plan asks for labels on
+the grid as well as shapes, so these stand as findings.
+
+The kit's CDL and SPICE name their 0.36 µm nfets special_nfet_01v8 (209 devices) and their two narrow hvt pfets
+special_pfet_01v8_hvt, and `models` predicts the same names for all of them.
+
+The times below are the median of five runs of the release build of commit COMMIT on this machine, with the files
+in the page cache.
+
+| command | input | time (s) | peak memory (MB) |
+|---|---|---|---|
+| `names` | the merged GDS, 4.2 MB | 0.14 | 21 |
+| `grid` | the merged GDS, 4.2 MB | 0.12 | 28 |
+| `models` | the CDL and the SPICE, 1.0 and 0.9 MB | 0.20 | 19 |
 
 ## The library
 
@@ -489,22 +579,42 @@ Each planted fault is a patch in `tests/cases` whose first lines say that it is 
 applies it to a copy of the project, runs the `build` command of its `[[fault]]` entry there, and expects the named
 check to fail where it passed on the clean copy. The `faults` check fails if any entry is not caught.
 
+An entry with a `command` runs that command in the copy instead of a check. It must pass on the clean copy, fail
+on the patched one and print the entry's `says` text.
+
 | patch | what it changes | build | must fail |
 |---|---|---|---|
 | `aoi21_swap.patch` | swaps the labels of A1 and B1 in the generator source of icsv_aoi21_1 | `make views` | `lvs` and `logic`, one entry each |
+| `duplicate_name.patch` | writes a second icsv_inv_1, without its last shape, into the merged `build/icsv.gds` | `make views` | `make sieve`, through `icsieve names` |
+| `off_grid.patch` | moves the left edge of icsv_inv_1's nfet diffusion 1 nm off the grid | `make views` | `make sieve`, through `icsieve grid` |
+| `conb_nfet_model.patch` | names icsv_conb_1's 0.36 µm nfet `sky130_fd_pr__nfet_01v8` in its schematic | `make views` | `make sieve` (through `icsieve models`), `make netgen-lvs`, and `lvs` |
 
-The other faults of the plan come with the icsieve commands that catch them, and stand in `signoff/pending` until
-then.
+Sign-off's `lvs` does not catch the narrow-model fault, because it compares special_nfet_01v8 as nfet_01v8. That
+entry stays in `signoff/pending` under a 'tool:' row, and `icsieve models` and `make netgen-lvs` stand in for it.
+
+### The netgen test
+
+`make netgen-lvs` extracts each cell's built GDS with Magic (`tests/lvs/extract.tcl`) and compares it with the cell's
+schematic in netgen under the kit's own setup file, which keeps special_nfet_01v8 and nfet_01v8 apart
+(`tests/lvs/compare.sh`). A cell passes only when netgen's report says that the circuits match uniquely, every pin
+list is equivalent and no property differs. Run folders are `build/lvs/CELL`. `tests/lvs/test_compare.sh`, which
+`make check` runs, tests the script on planted cases.
+
+Two things in the script are worth knowing. Magic 8.3.629 reading icsv's GDS leaves some labels on polygon pins
+without a port (HI of icsv_conb_1, X of icsv_buf_2, Y of icsv_aoi21_1), so the script makes every label a port and
+prints which ones it made. The tap's schematic ties its wells through `ntap1` and `ptap1`, which the kit does not
+define, so the script defines each as the zero-ohm resistor that Magic writes for a tie.
 
 ## Repository layout
 
 | path | contents |
 |---|---|
 | `crates/geometry` | the Manhattan geometry core: rectangles, polygons and regions in nanometres |
-| `crates/technology` | readers for the Magic tech file and the KLayout deck |
+| `crates/technology` | readers for the Magic tech file (layers, grid, rules, resistances, device lines and input types) and the KLayout deck |
 | `crates/formats` | GDS through gds21 and LEF through lef21 |
 | `crates/generator` | `icsv-gen`, one source file for each cell family, `icsv-tracks`, and the count of a tap's ties |
 | `crates/characterizer` | `icsv-char`, its Liberty and Verilog writers, and `icsv-compare` |
+| `crates/icsieve` | the `icsieve` checker and `hd_report.sh`, which writes `doc/hd_findings.txt` |
 | `template/icsv.toml` | the template |
 | `cells/` | `library.toml` (names, ports, functions, sizes), the hand-written CDL of each cell, `characterise.toml` (the table grids) and the tap's tie netlist |
 | `benches/` | SPICE testbenches that sign-off runs, and the kit tap's tie netlist that bounds the tap's bench |
@@ -512,7 +622,9 @@ then.
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, equal to the built ones |
 | `signoff/` | `icsv.toml`, the locked `icsv.limits.toml`, and `pending` |
 | `doc/design_review.rst` | the faults found in the plan, with their fixes and covers |
-| `tests/cases/`, `tests/fixtures/` | test inputs written here, and files taken from elsewhere |
+| `tests/cases/`, `tests/fixtures/` | test inputs and planted faults written here, and files taken from elsewhere |
+| `tests/lvs/` | the netgen test: Magic extraction, netgen comparison and the script's own tests |
+| `doc/hd_findings.txt` | icsieve's findings on sky130_fd_sc_hd, written by `make hd-report` |
 
 The schematics in `cells/*.cdl` are written from each cell's function and sizes, never from the layout. When a change
 moves a view, run `make copies` and commit the new `lef/`, `lib/` and `verilog/` files, because sign-off compares
