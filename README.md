@@ -132,7 +132,8 @@ target/release/icsieve models SCHEMATICS
 ### On sky130_fd_sc_hd
 
 `make hd-report` runs the three commands on the kit's merged GDS, CDL and SPICE and writes `doc/hd_findings.txt`,
-which CI prints and which does not gate it. A command that cannot run fails the report.
+which CI prints and which does not gate it. A command that cannot run fails the report. The table gives the
+findings of `make hd-report` on commit 5a71af7, which are the committed `doc/hd_findings.txt`.
 
 | command | subjects | findings |
 |---|---|---|
@@ -148,14 +149,14 @@ the grid as well as shapes, so these stand as findings.
 The kit's CDL and SPICE name their 0.36 µm nfets special_nfet_01v8 (209 devices) and their two narrow hvt pfets
 special_pfet_01v8_hvt, and `models` predicts the same names for all of them.
 
-The times below are the median of five runs of the release build of commit COMMIT on this machine, with the files
+The times below are the median of five runs of the release build of commit 122bf9a on this machine, with the files
 in the page cache.
 
 | command | input | time (s) | peak memory (MB) |
 |---|---|---|---|
 | `names` | the merged GDS, 4.2 MB | 0.14 | 21 |
 | `grid` | the merged GDS, 4.2 MB | 0.12 | 28 |
-| `models` | the CDL and the SPICE, 1.0 and 0.9 MB | 0.20 | 19 |
+| `models` | the CDL and the SPICE, 1.0 and 0.9 MB | 0.21 | 19 |
 
 ## The library
 
