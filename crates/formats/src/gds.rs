@@ -99,18 +99,8 @@ pub fn write_gds(path: &Path, library: &str, cells: &[Cell]) -> Result<(), Forma
 /// paths, diagonal edges, NODE elements, magnified or non-right-angle references and any
 /// coordinate that is not a whole nanometre are errors naming the structure and element.
 pub fn read_gds(path: &Path) -> Result<GdsFile, FormatError> {
-    let mut bytes = std::fs::read(path).map_err(|error| FormatError::io(path, error))?;
-    replace_impossible_dates(&mut bytes);
-    let library = decode_stream(bytes).map_err(|message| FormatError::gds(path, message))?;
-
+    let (library, scale) = read_library(path)?;
     let meters = library.units.db_unit();
-    let scale = Scale::from_meters(meters).ok_or_else(|| {
-        FormatError::gds(
-            path,
-            format!("database unit of {meters:e} m does not convert exactly to nanometres"),
-        )
-    })?;
-
     let mut file = GdsFile {
         library: library.name.clone(),
         cells: Vec::with_capacity(library.structs.len()),
@@ -156,18 +146,7 @@ pub struct ElementCoordinates {
 
 /// Reads every structure's coordinates without converting them.
 pub fn read_gds_coordinates(path: &Path) -> Result<GdsCoordinates, FormatError> {
-    let mut bytes = std::fs::read(path).map_err(|error| FormatError::io(path, error))?;
-    replace_impossible_dates(&mut bytes);
-    let library = decode_stream(bytes).map_err(|message| FormatError::gds(path, message))?;
-
-    let meters = library.units.db_unit();
-    let scale = Scale::from_meters(meters).ok_or_else(|| {
-        FormatError::gds(
-            path,
-            format!("database unit of {meters:e} m is not an exact ratio of nanometres"),
-        )
-    })?;
-
+    let (library, scale) = read_library(path)?;
     let structures = library
         .structs
         .iter()
@@ -186,6 +165,21 @@ pub fn read_gds_coordinates(path: &Path) -> Result<GdsCoordinates, FormatError> 
         nm_per_unit: (scale.numerator, scale.denominator),
         structures,
     })
+}
+
+/// Decodes a file with gds21 and finds its database unit as an exact ratio of nanometres.
+fn read_library(path: &Path) -> Result<(GdsLibrary, Scale), FormatError> {
+    let mut bytes = std::fs::read(path).map_err(|error| FormatError::io(path, error))?;
+    replace_impossible_dates(&mut bytes);
+    let library = decode_stream(bytes).map_err(|message| FormatError::gds(path, message))?;
+    let meters = library.units.db_unit();
+    let scale = Scale::from_meters(meters).ok_or_else(|| {
+        FormatError::gds(
+            path,
+            format!("database unit of {meters:e} m does not convert exactly to nanometres"),
+        )
+    })?;
+    Ok((library, scale))
 }
 
 fn element_coordinates(number: usize, element: &GdsElement) -> ElementCoordinates {

@@ -304,7 +304,11 @@ fn coordinates_are_kept_in_database_units() {
             boundary(&[(0, 0), (3, 0), (3, 2), (0, 2), (0, 0)]),
             GdsElement::GdsArrayRef(GdsArrayRef {
                 name: "child".to_string(),
-                xy: [GdsPoint::new(1, 0), GdsPoint::new(7, 0), GdsPoint::new(1, 4)],
+                xy: [
+                    GdsPoint::new(1, 0),
+                    GdsPoint::new(7, 0),
+                    GdsPoint::new(1, 4),
+                ],
                 cols: 3,
                 rows: 2,
                 ..GdsArrayRef::default()

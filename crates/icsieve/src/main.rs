@@ -37,12 +37,8 @@ enum Command {
         /// GDS files, or folders that hold NAME.gds for every listed cell.
         #[arg(required = true)]
         inputs: Vec<PathBuf>,
-        /// Magic tech file [default: $PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech]
-        #[arg(long)]
-        tech: Option<PathBuf>,
-        /// Library TOML or LEF file that lists the cells of a folder.
-        #[arg(long, default_value = "cells/library.toml")]
-        cells: PathBuf,
+        #[command(flatten)]
+        library: Library,
     },
     /// Checks that each device's netlisted model is the one that extraction gives it.
     ///
@@ -55,16 +51,23 @@ enum Command {
         /// SPICE or CDL netlists, or folders that hold NAME.cdl for every listed cell.
         #[arg(required = true)]
         inputs: Vec<PathBuf>,
-        /// Magic tech file [default: $PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech]
-        #[arg(long)]
-        tech: Option<PathBuf>,
-        /// Library TOML or LEF file that lists the cells of a folder.
-        #[arg(long, default_value = "cells/library.toml")]
-        cells: PathBuf,
+        #[command(flatten)]
+        library: Library,
         /// Take devices as drawn outside areaid.standardc.
         #[arg(long)]
         outside_standard_cell: bool,
     },
+}
+
+/// The tech file and the cell list of the commands that read folders.
+#[derive(clap::Args)]
+struct Library {
+    /// Magic tech file [default: $PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech]
+    #[arg(long)]
+    tech: Option<PathBuf>,
+    /// Library TOML or LEF file that lists the cells of a folder.
+    #[arg(long, default_value = "cells/library.toml")]
+    cells: PathBuf,
 }
 
 fn read_tech(path: Option<PathBuf>) -> Result<MagicTech, InputError> {
@@ -84,13 +87,9 @@ fn run(command: Command) -> Result<(Report, String), InputError> {
             let summary = format!("checked {} structure names", report.subjects);
             Ok((report, summary))
         }
-        Command::Grid {
-            inputs,
-            tech,
-            cells,
-        } => {
-            let tech = read_tech(tech)?;
-            let files = input_files(&inputs, &cells, "gds")?;
+        Command::Grid { inputs, library } => {
+            let tech = read_tech(library.tech)?;
+            let files = input_files(&inputs, &library.cells, "gds")?;
             let paths: Vec<&Path> = files.iter().map(PathBuf::as_path).collect();
             let report = icsieve::grid::check_grid(&paths, tech.grid_nm())?;
             let summary = format!(
@@ -103,12 +102,11 @@ fn run(command: Command) -> Result<(Report, String), InputError> {
         }
         Command::Models {
             inputs,
-            tech,
-            cells,
+            library,
             outside_standard_cell,
         } => {
-            let tech = read_tech(tech)?;
-            let files = input_files(&inputs, &cells, "cdl")?;
+            let tech = read_tech(library.tech)?;
+            let files = input_files(&inputs, &library.cells, "cdl")?;
             let paths: Vec<&Path> = files.iter().map(PathBuf::as_path).collect();
             let (report, counts) =
                 icsieve::models::check_models(&paths, &tech, !outside_standard_cell)?;

@@ -2,7 +2,7 @@
 
 mod common;
 
-use common::{cell, icsieve, scratch, text, write_cells, write_cut, write_structures};
+use common::{cell, icsieve, scratch, text, write_cells, write_structures};
 use gds21::{
     GdsArrayRef, GdsBoundary, GdsElement, GdsPath, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem,
 };
@@ -210,18 +210,7 @@ fn a_folder_needs_every_listed_cell() {
 
 #[test]
 fn empty_missing_and_cut_inputs_fail() {
-    let folder = scratch("grid-inputs");
-    let empty = folder.join("empty.gds");
-    std::fs::write(&empty, b"").unwrap();
-    let cut = folder.join("cut.gds");
-    write_cut(&cut);
-    let nothing = folder.join("nothing.gds");
-    write_cells(&nothing, &[]);
-    for path in [empty, folder.join("missing.gds"), cut, nothing] {
-        let run = icsieve(&["grid", text(&path)]);
-        assert_eq!(run.status, 2, "{}", path.display());
-        assert!(run.stdout.is_empty());
-    }
+    common::unreadable_inputs_fail("grid");
 }
 
 #[test]

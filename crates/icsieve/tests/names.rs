@@ -2,7 +2,7 @@
 
 mod common;
 
-use common::{cell, icsieve, scratch, text, write_cells, write_cut};
+use common::{cell, icsieve, scratch, text, write_cells};
 use geometry::Rect;
 
 #[test]
@@ -108,16 +108,5 @@ fn a_listed_cell_missing_from_the_file_fails() {
 
 #[test]
 fn empty_missing_and_cut_inputs_fail() {
-    let folder = scratch("names-inputs");
-    let empty = folder.join("empty.gds");
-    std::fs::write(&empty, b"").unwrap();
-    let cut = folder.join("cut.gds");
-    write_cut(&cut);
-    let nothing = folder.join("nothing.gds");
-    write_cells(&nothing, &[]);
-    for path in [empty, folder.join("missing.gds"), cut, nothing] {
-        let run = icsieve(&["names", text(&path)]);
-        assert_eq!(run.status, 2, "{}", path.display());
-        assert!(run.stdout.is_empty());
-    }
+    common::unreadable_inputs_fail("names");
 }

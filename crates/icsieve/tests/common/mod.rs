@@ -82,3 +82,19 @@ pub fn write_cut(path: &Path) {
     let bytes = std::fs::read(&whole).unwrap();
     std::fs::write(path, &bytes[..bytes.len() / 2 + 1]).unwrap();
 }
+
+/// An empty file, a missing file, a GDS cut mid-record and a library without structures each exit 2.
+pub fn unreadable_inputs_fail(command: &str) {
+    let folder = scratch(&format!("{command}-inputs"));
+    let empty = folder.join("empty.gds");
+    std::fs::write(&empty, b"").unwrap();
+    let cut = folder.join("cut.gds");
+    write_cut(&cut);
+    let nothing = folder.join("nothing.gds");
+    write_cells(&nothing, &[]);
+    for path in [empty, folder.join("missing.gds"), cut, nothing] {
+        let run = icsieve(&[command, text(&path)]);
+        assert_eq!(run.status, 2, "{}", path.display());
+        assert!(run.stdout.is_empty());
+    }
+}
