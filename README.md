@@ -650,6 +650,18 @@ print, and the faults row from sign-off's own report. Other builds ran on the re
 
 The whole run takes about seven minutes on 2 cores, well inside the 60 minutes that CI allows.
 
+The icsieve commands, the netgen test and four more fault entries came later. A clean clone of commit 22ec544, held
+to 2 cores with an empty HOME while other builds ran on the remaining cores, took 773 s in all, from the step times
+that `.ci/run` printed and the log's last write.
+
+| step | 2 cores (s) |
+|---|---|
+| install and build, crates fetched into an empty HOME | 214 |
+| `make hd-report` | 1 |
+| `make check`, with `make sieve`, `make netgen-lvs` and the netgen test's own cases | 558 |
+| sign-off's `faults` check, seven entries, from sign-off's own report | 165 |
+| whole `.ci/run` | 773 |
+
 ## Known misses
 
 | test | what it shows |
