@@ -146,8 +146,8 @@ and 68/5, such as VPWR at y = 2.598 µm in the seven lpflow_lsbuf isowell cells.
 a SUBPIN shape (122/16) in sky130_fd_sc_hd__a2111oi_1, from y = -0.067 to 0.103 µm. The plan asks for labels on
 the grid as well as shapes, so these stand as findings.
 
-The kit's CDL and SPICE name their 0.36 µm nfets special_nfet_01v8 (209 devices) and their two narrow hvt pfets
-special_pfet_01v8_hvt, and `models` predicts the same names for all of them.
+The kit's CDL names its 209 narrow nfets (207 of 0.36 µm and 2 of 0.39 µm) special_nfet_01v8 and its two 0.36 µm
+hvt pfets special_pfet_01v8_hvt, and so does its SPICE. `models` predicts the same names for all of them.
 
 The times below are the median of five runs of the release build of commit 122bf9a on this machine, with the files
 in the page cache.
