@@ -294,19 +294,16 @@ fn check_device(
         .into_iter()
         .collect::<Vec<_>>()
         .join(" or ");
-    Ok(Some(finding(
-        sized,
-        names.clone(),
-        format!(
-            "{type_list} {area} extracts as {names} by the tech file's line {}{}",
-            first.line,
-            if conditions.is_empty() {
-                String::new()
-            } else {
-                format!(" ({conditions})")
-            }
-        ),
-    )))
+    let cause = format!(
+        "{type_list} {area} extracts as {names} by the tech file's line {}{}",
+        first.line,
+        if conditions.is_empty() {
+            String::new()
+        } else {
+            format!(" ({conditions})")
+        }
+    );
+    Ok(Some(finding(sized, names, cause)))
 }
 
 /// Checks the model and sizes of every device in the netlists against what extraction names.

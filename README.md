@@ -104,8 +104,8 @@ MACROs are the list). `names --cells LIST` requires every listed cell to be a st
 `device msubcircuit` line gives the model that extraction writes for some Magic types, with size conditions such as
 `w<0.42`. The tech file's first `cifinput` style, the one that reads the kit's GDS, says which types are read under
 the standard-cell area (areaid.standardc) and which elsewhere. For each device, `models` takes the types that extract
-as its netlisted model, keeps those that can be drawn where the device is, and predicts the model of the first line
-whose conditions its size meets.
+as its netlisted model, keeps those that can be drawn where the device is, and predicts the models of every line for
+those types whose conditions its size meets. The netlisted model must be one of them.
 
 Every device is taken as drawn under areaid.standardc, as in a standard cell. Give `--outside-standard-cell` for
 other layouts. M elements may name their model by the kit CDL's short name, such as `nfet_01v8`. Sizes are in
