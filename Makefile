@@ -9,7 +9,7 @@ ICSIEVE := target/release/icsieve
 KIT_LIB ?= $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views extract characterise copies compare kit-tap netgen-lvs sieve hd-report test platform block check clean
+.PHONY: all views extract characterise copies compare kit-tap netgen-lvs sieve block-wells hd-report test platform block check clean
 
 all: characterise
 
@@ -69,6 +69,12 @@ sieve: views $(ICSIEVE)
 	$(ICSIEVE) names build/icsv.gds --cells cells/library.toml
 	$(ICSIEVE) grid build/gds
 	$(ICSIEVE) models $(SCHEMATICS)
+	$(ICSIEVE) abut build/gds --site icsv_333 --write build/rows.gds
+	$(ICSIEVE) wells build/rows.gds
+
+# Tap reach on the routed block
+block-wells: block $(ICSIEVE)
+	$(ICSIEVE) wells build/block/6_final.gds
 
 # icsieve on sky130_fd_sc_hd, written to doc/hd_findings.txt; its findings gate nothing
 hd-report: $(ICSIEVE)
@@ -102,7 +108,7 @@ block: platform
 
 # Tests, icsieve on icsv and the netgen LVS test, then sign-off. Sign-off prints SIGNOFF PASS,
 # OPEN or FAIL last, and exits non-zero only on FAIL or ERROR.
-check: test sieve netgen-lvs
+check: test sieve block-wells netgen-lvs
 	bash tests/lvs/test_compare.sh
 	signoff run signoff/icsv.toml
 	@echo "Open items in signoff/pending:"

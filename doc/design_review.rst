@@ -24,7 +24,8 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - blocks the release
      - The tap's psdm ends at y = 1.270 µm and its nsdm starts at y = 2.030 µm, 0.38 µm from the nwell edge.
      - sign-off ``drc`` and ``abutment`` on icsv_tap beside icsv_inv_1 (the first central cells issue); the
-       ``abut`` corner case comes with that command
+       ``abut`` test ``implants_that_meet_their_like_only_at_a_corner_are_reported``, in which a tap with psdm
+       below and nsdm above the nwell edge gives nsdm.1 and psdm.1 faults of zero spacing beside a logic cell
    * - 2
      - The tap's diffusions lay in the rail bands, where a flipped row brings its own implant, so the p-tap got
        nsdm as well. The deck checks nsdm over psdm only on diffusion, not on tap.
@@ -32,8 +33,8 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - Every cell keeps nsdm in y = -0.190 to 0.190 µm and psdm in y = 3.140 to 3.520 µm. The p-tap lies within
        y = 0.315 to 1.145 µm and the n-tap within 2.155 to 3.015 µm. ``abut`` stacks cells across both rails and
        reports nsdm over psdm on tap.
-     - generator test that the tap's edges match the template; the ``abut`` case with a tap under the rail comes
-       with that command
+     - generator test that the tap's edges match the template; the ``abut`` test
+       ``a_tap_under_the_rail_is_counter_doped_by_the_row_below``, which reports nsdm over psdm on diffusion
    * - 3
      - With the 0.36 µm nfet of icsv_conb_1 netlisted as nfet_01v8, sign-off ``lvs`` still passes, because it
        compares special_nfet_01v8 as nfet_01v8. A fault that expects ``lvs`` to fail can never be caught.
@@ -48,20 +49,28 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
        an nwell with no n-tap and fails a correct library.
      - blocks the release
      - ``abut --write`` lays real rows, each pair between two taps, with taps at most twice the reach apart.
-     - a pair between taps passes ``wells`` and the same pair without taps fails (the issue that brings ``wells``)
+     - the ``abut`` test ``written_rows_pass_wells_and_the_same_pair_without_taps_fails``, and ``make sieve``, which
+       runs ``wells`` on the 144 rows that ``abut --write`` lays for icsv
    * - 5
      - The nwell runs 0.19 µm past each cell edge, so neighbours overlap by 0.38 µm and a pull-back of 0.19 µm or
        less opens no gap. The planned example finding could not occur.
      - causes a wrong result
      - The planted fault pulls icsv_inv_1's right nwell edge back by 0.38 µm. It is caught against icsv_inv_1
        mirrored, with a gap of 0.380 µm.
-     - the nwell pull-back fault and its limit cases (the issue that brings ``abut``)
+     - the fault entry ``nwell_pullback``, caught by ``icsieve abut`` against icsv_inv_1 mirrored with a gap of
+       0.380 µm; the ``abut`` tests ``an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails`` (gap 0.010 µm)
+       and ``the_planted_pull_back_gives_a_gap_of_0_380_um``
    * - 6
      - Magic grows the tap licon orthogonally by 14.915 µm in steps and cuts the reach by the nwell after each
        step. The plan measured 15 µm in Euclidean distance across wells. It also scaled ``gridlimit 5`` into 50 nm.
      - causes a wrong result
      - The reach is built as Magic builds it, and the grid limit is read as nanometres.
-     - technology reader test that reads a 5 nm grid; the reach cases come with ``wells``
+     - technology reader test that reads a 5 nm grid; the reach unit test
+       ``kit_reaches_are_15_um_from_the_licon_centre``, which adds half of licon.1 to the grow steps; the
+       ``wells`` tests ``ndiff_at_the_reach_passes_and_one_step_past_fails`` (14.915 and 14.920 µm),
+       ``pdiff_at_the_reach_passes_and_one_step_past_fails``,
+       ``a_diagonal_inside_the_square_passes_and_past_its_corner_fails``, ``an_nwell_band_cuts_the_p_tap_reach``
+       and ``a_gap_in_the_nwell_cuts_the_n_tap_reach``
    * - 7
      - A command given an empty ``build/gds``, or a folder without icsv_tap.gds, checked nothing and exited 0.
      - causes a wrong result
@@ -93,8 +102,9 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - The generator keeps every gate contact at least half of npc.2 plus the npc grow inside the cell edge, so
        the npc gap to a mirrored neighbour is at least 0.27 µm. ``abut`` checks poly and npc width and spacing
        at each seam, with limit cases for a cell against its mirror.
-     - sign-off ``abutment`` on icsv_inv_1 against its mirror; the ``abut`` rule and its cases are not built yet
-       and stand in the pending row of that command
+     - sign-off ``abutment`` on icsv_inv_1 against its mirror; the ``abut`` test
+       ``poly_and_npc_at_a_mirrored_seam_pass_at_the_rule_and_fail_a_step_inside``, with poly and npc a grid step
+       either side of poly.2 and npc.2 across a mirrored seam
    * - 11
      - ``abut`` stacked cells over and under each other at no stated horizontal offset, while a placer may put
        the one-site tap under any site of a wider cell. An implant that reaches into the rail band in an inner
@@ -102,7 +112,9 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - causes a wrong result
      - ``abut`` stacks each pair at every whole-site offset at which the two cells overlap, in both X
        orientations, with a limit case that holds the fault in an inner site.
-     - not built yet; the rule stands in the pending row of ``abut``
+     - the ``abut`` test ``an_implant_past_the_band_in_an_inner_site_meets_the_tap_at_one_offset``: nsdm 0.005 µm
+       past the rail band in the middle site of a three-site cell is reported only with the tap under that site,
+       and nsdm that stops at the band passes
    * - 12
      - The plan puts gate contacts on poly heads over the inner contact columns. Between two gates at the 0.48 µm
        pitch the poly is 0.33 µm apart, and a head of 0.27 µm (licon.1 plus licon.8 on both sides) centred there

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use gds21::{
     GdsArrayRef, GdsBoundary, GdsDateTimes, GdsElement, GdsError, GdsLibrary, GdsPath, GdsPoint,
-    GdsStrans, GdsStruct, GdsTextElem, GdsUnits,
+    GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
 };
 use geometry::{Point, Rect};
 
@@ -40,6 +40,128 @@ impl GdsFile {
         self.references
             .iter()
             .filter(move |reference| reference.parent == index)
+    }
+
+    /// Indices of the structures that no other structure places, in file order.
+    pub fn top_structures(&self) -> Vec<usize> {
+        (0..self.cells.len())
+            .filter(|&index| {
+                let name = &self.cells[index].name;
+                !self
+                    .references
+                    .iter()
+                    .any(|reference| &reference.child == name)
+            })
+            .collect()
+    }
+
+    /// The shapes of the structure at `index` with every placed structure's shapes, in its coordinates.
+    ///
+    /// A placed name stands for the first structure of that name. A name that no structure has,
+    /// and a structure that places itself at any depth, are errors.
+    pub fn flattened(&self, index: usize) -> Result<Vec<(GdsLayer, Shape)>, String> {
+        let mut shapes = Vec::new();
+        let mut path = Vec::new();
+        self.flatten_into(index, Placement::IDENTITY, &mut path, &mut shapes)?;
+        Ok(shapes)
+    }
+
+    fn flatten_into(
+        &self,
+        index: usize,
+        placement: Placement,
+        path: &mut Vec<usize>,
+        shapes: &mut Vec<(GdsLayer, Shape)>,
+    ) -> Result<(), String> {
+        if path.contains(&index) {
+            return Err(format!(
+                "structure {} places itself",
+                self.cells[index].name
+            ));
+        }
+        path.push(index);
+        for (layer, shape) in &self.cells[index].shapes {
+            shapes.push((*layer, placement.shape(shape)));
+        }
+        for reference in self.references_in(index) {
+            let Some((child, _)) = self.cells_named(&reference.child).next() else {
+                return Err(format!(
+                    "structure {} places {}, which the file does not hold",
+                    self.cells[index].name, reference.child
+                ));
+            };
+            for origin in reference.origins() {
+                let inner = Placement {
+                    mirror_x: reference.mirror_x,
+                    rotation: reference.rotation,
+                    origin,
+                };
+                self.flatten_into(child, placement.then(inner), path, shapes)?;
+            }
+        }
+        path.pop();
+        Ok(())
+    }
+}
+
+/// Mirror about the x axis, then a counter-clockwise rotation, then a move to the origin.
+#[derive(Clone, Copy, Debug)]
+struct Placement {
+    mirror_x: bool,
+    rotation: u16,
+    origin: Point,
+}
+
+impl Placement {
+    const IDENTITY: Placement = Placement {
+        mirror_x: false,
+        rotation: 0,
+        origin: Point { x: 0, y: 0 },
+    };
+
+    fn point(&self, point: Point) -> Point {
+        let y = if self.mirror_x { -point.y } else { point.y };
+        let (x, y) = match self.rotation {
+            90 => (-y, point.x),
+            180 => (-point.x, -y),
+            270 => (y, -point.x),
+            _ => (point.x, y),
+        };
+        Point::new(x + self.origin.x, y + self.origin.y)
+    }
+
+    fn shape(&self, shape: &Shape) -> Shape {
+        match shape {
+            Shape::Rect(rect) => {
+                let a = self.point(Point::new(rect.left, rect.bottom));
+                let b = self.point(Point::new(rect.right, rect.top));
+                Shape::Rect(Rect::new(
+                    a.x.min(b.x),
+                    a.y.min(b.y),
+                    a.x.max(b.x),
+                    a.y.max(b.y),
+                ))
+            }
+            Shape::Polygon(points) => {
+                Shape::Polygon(points.iter().map(|&point| self.point(point)).collect())
+            }
+        }
+    }
+
+    // The placement of an inner structure, given in this one's coordinates
+    fn then(&self, inner: Placement) -> Placement {
+        let origin = self.point(inner.origin);
+        let mirror_x = self.mirror_x != inner.mirror_x;
+        let rotation = if self.mirror_x {
+            (self.rotation + 360 - inner.rotation) % 360
+        } else {
+            (self.rotation + inner.rotation) % 360
+        };
+        Placement {
+            mirror_x,
+            rotation,
+            origin,
+        }
     }
 }
 
@@ -87,8 +209,20 @@ impl Reference {
 
 /// Writes one structure per cell with a database unit of 1 nm and fixed dates.
 pub fn write_gds(path: &Path, library: &str, cells: &[Cell]) -> Result<(), FormatError> {
-    let bytes =
-        encode_library(library, cells).map_err(|message| FormatError::value(path, message))?;
+    write_gds_with_references(path, library, cells, &[])
+}
+
+/// Writes one structure per cell, each with the SREFs whose parent is its index in `cells`.
+///
+/// Arrays are refused, and so is a reference to a name that no cell has.
+pub fn write_gds_with_references(
+    path: &Path,
+    library: &str,
+    cells: &[Cell],
+    references: &[Reference],
+) -> Result<(), FormatError> {
+    let bytes = encode_library(library, cells, references)
+        .map_err(|message| FormatError::value(path, message))?;
     std::fs::write(path, bytes).map_err(|error| FormatError::io(path, error))
 }
 
@@ -213,12 +347,16 @@ fn element_coordinates(number: usize, element: &GdsElement) -> ElementCoordinate
     }
 }
 
-fn encode_library(library: &str, cells: &[Cell]) -> Result<Vec<u8>, String> {
+fn encode_library(
+    library: &str,
+    cells: &[Cell],
+    references: &[Reference],
+) -> Result<Vec<u8>, String> {
     let mut gds = GdsLibrary::new(library);
     gds.units = GdsUnits::new(1e-3, 1e-9);
     gds.dates = fixed_dates();
 
-    for cell in cells {
+    for (index, cell) in cells.iter().enumerate() {
         let mut structure = GdsStruct::new(cell.name.as_str());
         structure.dates = fixed_dates();
 
@@ -272,6 +410,43 @@ fn encode_library(library: &str, cells: &[Cell]) -> Result<Vec<u8>, String> {
                 texttype: label.layer.datatype,
                 xy,
                 ..GdsTextElem::default()
+            }));
+        }
+
+        // Write references as SREFs
+        for reference in references
+            .iter()
+            .filter(|reference| reference.parent == index)
+        {
+            if reference.array.is_some() {
+                return Err(format!(
+                    "cell {}: writing an array of {} is not supported",
+                    cell.name, reference.child
+                ));
+            }
+            if !cells.iter().any(|other| other.name == reference.child) {
+                return Err(format!(
+                    "cell {} places {}, which is not written",
+                    cell.name, reference.child
+                ));
+            }
+            if reference.rotation % 90 != 0 || reference.rotation >= 360 {
+                return Err(format!(
+                    "cell {}: a rotation of {} degrees is not a right angle",
+                    cell.name, reference.rotation
+                ));
+            }
+            let strans = (reference.mirror_x || reference.rotation != 0).then(|| GdsStrans {
+                reflected: reference.mirror_x,
+                angle: (reference.rotation != 0).then_some(reference.rotation as f64),
+                ..GdsStrans::default()
+            });
+            structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: reference.child.clone(),
+                xy: gds_point(&reference.origin)
+                    .map_err(|message| format!("cell {}: {}", cell.name, message))?,
+                strans,
+                ..GdsStructRef::default()
             }));
         }
         gds.structs.push(structure);

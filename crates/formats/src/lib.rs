@@ -7,8 +7,8 @@ mod lef;
 
 pub use error::FormatError;
 pub use gds::{
-    read_gds, read_gds_coordinates, write_gds, ElementCoordinates, GdsCoordinates, GdsFile,
-    Reference, ReferenceArray, StructureCoordinates,
+    read_gds, read_gds_coordinates, write_gds, write_gds_with_references, ElementCoordinates,
+    GdsCoordinates, GdsFile, Reference, ReferenceArray, StructureCoordinates,
 };
 pub use layout::{Cell, GdsLayer, Label, Shape};
 pub use lef::{lef_text, read_lef, write_lef, LefLibrary, LefMacro, LefPin, LefSite};

@@ -2,7 +2,9 @@
 
 use std::path::PathBuf;
 
-use formats::{read_gds, write_gds, Cell, FormatError, GdsLayer, Shape};
+use formats::{
+    read_gds, write_gds, write_gds_with_references, Cell, FormatError, GdsLayer, Reference, Shape,
+};
 use gds21::{
     GdsArrayRef, GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct,
     GdsStructRef, GdsTextElem, GdsUnits,
@@ -333,4 +335,76 @@ fn coordinates_of_a_truncated_file_fail() {
     std::fs::write(&path, &bytes[..bytes.len() / 2 + 1]).unwrap();
     assert!(formats::read_gds_coordinates(&path).is_err());
     assert!(formats::read_gds_coordinates(&scratch("coordinates-absent.gds")).is_err());
+}
+
+fn place(parent: usize, child: &str, origin: Point, mirror_x: bool, rotation: u16) -> Reference {
+    Reference {
+        parent,
+        child: child.to_string(),
+        origin,
+        mirror_x,
+        rotation,
+        array: None,
+    }
+}
+
+fn single_rect(shapes: &[(GdsLayer, Shape)]) -> Rect {
+    assert_eq!(shapes.len(), 1, "{shapes:?}");
+    match &shapes[0].1 {
+        Shape::Rect(rect) => *rect,
+        other => panic!("expected a rectangle, got {other:?}"),
+    }
+}
+
+#[test]
+fn written_references_flatten_through_mirror_and_rotation() {
+    let mut leaf = Cell::new("leaf");
+    leaf.add_rect(LI1, Rect::new(0, 0, 10, 20));
+    let cells = [
+        leaf,
+        Cell::new("middle"),
+        Cell::new("top"),
+        Cell::new("turned"),
+    ];
+
+    // Mirrored middle under a quarter turn, worked by hand
+    let references = [
+        place(1, "leaf", Point::new(0, 0), false, 90),
+        place(2, "middle", Point::new(0, 0), true, 90),
+        place(3, "leaf", Point::new(100, 0), true, 0),
+    ];
+    let path = scratch("flatten.gds");
+    write_gds_with_references(&path, "flatten", &cells, &references).unwrap();
+    let file = read_gds(&path).unwrap();
+    assert_eq!(file.references.len(), 3);
+    assert_eq!(file.top_structures(), vec![2, 3]);
+    assert_eq!(
+        single_rect(&file.flattened(1).unwrap()),
+        Rect::new(-20, 0, 0, 10)
+    );
+    assert_eq!(
+        single_rect(&file.flattened(2).unwrap()),
+        Rect::new(0, -20, 10, 0)
+    );
+    assert_eq!(
+        single_rect(&file.flattened(3).unwrap()),
+        Rect::new(100, -20, 110, 0)
+    );
+}
+
+#[test]
+fn flattening_a_missing_or_cyclic_structure_fails() {
+    let cells = [Cell::new("loop"), Cell::new("orphan")];
+    let references = [place(0, "loop", Point::new(0, 0), false, 0)];
+    let path = scratch("cycle.gds");
+    write_gds_with_references(&path, "cycle", &cells, &references).unwrap();
+    let file = read_gds(&path).unwrap();
+    let error = file.flattened(0).unwrap_err();
+    assert!(error.contains("places itself"), "{error}");
+
+    let unknown = [place(1, "nowhere", Point::new(0, 0), false, 0)];
+    let error = write_gds_with_references(&scratch("unknown.gds"), "unknown", &cells, &unknown)
+        .unwrap_err()
+        .to_string();
+    assert!(error.contains("nowhere"), "{error}");
 }

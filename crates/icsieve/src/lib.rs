@@ -1,5 +1,6 @@
 // icsieve checks
 
+pub mod abut;
 pub mod cells;
 pub mod finding;
 pub mod grid;
@@ -7,5 +8,7 @@ pub mod models;
 pub mod names;
 pub mod netlist;
 pub mod number;
+pub mod seam;
+pub mod wells;
 
-pub use finding::{Finding, InputError, Report};
+pub use finding::{micrometres, place, Finding, InputError, Report};

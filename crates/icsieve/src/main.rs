@@ -4,9 +4,11 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
+use icsieve::abut::{check_abut, load_cells, write_rows, Site};
 use icsieve::cells::{expected_cells, input_files};
+use icsieve::seam::SeamRules;
 use icsieve::{InputError, Report};
-use technology::MagicTech;
+use technology::{KlayoutDeck, MagicTech};
 
 /// Checks for SKY130 standard-cell libraries: faults that a cell checked alone does not show.
 ///
@@ -57,6 +59,53 @@ enum Command {
         #[arg(long)]
         outside_standard_cell: bool,
     },
+    /// Places every cell beside every cell and stacks every pair, and checks each seam.
+    ///
+    /// Side by side, each cell meets every cell and the tap in the four orientation pairs
+    /// N|N, N|FN, FN|N and FN|FN. Stacked, each pair shares the bottom rail and the top rail in
+    /// both X orientations at every whole-site offset at which the two overlap, the second cell
+    /// flipped as rows are. Each seam is checked for rail continuity, for nwell, nsdm, psdm,
+    /// diffusion, poly, npc, li1 and met1 width and spacing, and for nsdm over psdm. The rules
+    /// come from the tech file and the KLayout deck. A cell's frame is its areaid.standardc box,
+    /// and cells more than one site high are only listed.
+    Abut {
+        /// GDS files, or folders that hold NAME.gds for every listed cell.
+        #[arg(required = true)]
+        inputs: Vec<PathBuf>,
+        #[command(flatten)]
+        library: Library,
+        /// The site, by its name in --site-lef.
+        #[arg(long)]
+        site: String,
+        /// LEF file that defines the site.
+        #[arg(long, default_value = "lef/icsv_site.lef")]
+        site_lef: PathBuf,
+        /// KLayout deck [default: $PDK_ROOT/$PDK/libs.tech/klayout/drc/$PDK_mr.drc]
+        #[arg(long)]
+        deck: Option<PathBuf>,
+        /// The tap cell that --write puts at each end of a row.
+        #[arg(long, default_value = "icsv_tap")]
+        tap: String,
+        /// Write every side-by-side pair as a row between two taps to this GDS file.
+        #[arg(long)]
+        write: Option<PathBuf>,
+        /// Threads that check seams [default: the number of cores]
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Checks that every diffusion lies within reach of a tap of its well and every nwell has a tap.
+    ///
+    /// The subjects are the top structures that place other structures, such as rows and routed
+    /// blocks. A tap counts where its licon lies under li1. The reach is built as the tech file's
+    /// drc output style builds ptap_reach and ntap_reach, the tap licons grown in steps with the
+    /// well mask applied after each step, so it is a square that never crosses a well edge.
+    Wells {
+        /// The GDS file.
+        gds: PathBuf,
+        /// Magic tech file [default: $PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech]
+        #[arg(long)]
+        tech: Option<PathBuf>,
+    },
 }
 
 /// The tech file and the cell list of the commands that read folders.
@@ -76,6 +125,17 @@ fn read_tech(path: Option<PathBuf>) -> Result<MagicTech, InputError> {
         None => technology::default_tech_path()?,
     };
     Ok(MagicTech::read(&path)?)
+}
+
+fn read_site(path: &Path, name: &str) -> Result<Site, InputError> {
+    let library = formats::read_lef(path)?;
+    let Some(site) = library.sites.iter().find(|site| site.name == name) else {
+        return Err(InputError(format!("{} has no SITE {name}", path.display())));
+    };
+    Ok(Site {
+        width: site.width,
+        height: site.height,
+    })
 }
 
 fn run(command: Command) -> Result<(Report, String), InputError> {
@@ -120,6 +180,53 @@ fn run(command: Command) -> Result<(Report, String), InputError> {
             );
             Ok((report, summary))
         }
+        Command::Abut {
+            inputs,
+            library,
+            site,
+            site_lef,
+            deck,
+            tap,
+            write,
+            jobs,
+        } => {
+            let tech = read_tech(library.tech)?;
+            let deck = match deck {
+                Some(path) => KlayoutDeck::read(&path)?,
+                None => KlayoutDeck::read_default()?,
+            };
+            let rules = SeamRules::read(&tech, &deck)?;
+            let site = read_site(&site_lef, &site)?;
+            let expected = expected_cells(&library.cells)?;
+            let files = input_files(&inputs, &library.cells, "gds")?;
+            let cells = load_cells(&files, &expected, &rules)?;
+            let jobs = jobs.unwrap_or_else(|| {
+                std::thread::available_parallelism().map_or(1, |cores| cores.get())
+            });
+            let run = check_abut(&cells, &site, &rules, jobs)?;
+            if let Some(path) = write {
+                let rows = write_rows(&path, &cells, &tap, &site)?;
+                eprintln!("icsieve abut: wrote {rows} rows to {}", path.display());
+            }
+            let mut summary = format!(
+                "checked {} cells in {} seams side by side ({} distinct pairs of edges) and {} stackings ({} distinct pairs of windows) on {jobs} threads",
+                run.cells, run.side_seams, run.side_checks, run.stackings, run.window_checks
+            );
+            if !run.other_heights.is_empty() {
+                summary.push_str(&format!(
+                    "; not placed, as they are not one site high: {}",
+                    run.other_heights.join(", ")
+                ));
+            }
+            Ok((run.report, summary))
+        }
+        Command::Wells { gds, tech } => {
+            let tech = read_tech(tech)?;
+            eprintln!("icsieve wells: reading {}", gds.display());
+            let report = icsieve::wells::check_wells(&gds, &tech)?;
+            let summary = format!("checked {} arrangements", report.subjects);
+            Ok((report, summary))
+        }
     }
 }
 
@@ -129,6 +236,8 @@ fn main() -> ExitCode {
         Command::Names { .. } => "names",
         Command::Grid { .. } => "grid",
         Command::Models { .. } => "models",
+        Command::Abut { .. } => "abut",
+        Command::Wells { .. } => "wells",
     };
     match run(arguments.command) {
         Err(error) => {

@@ -5,6 +5,7 @@ mod devices;
 mod error;
 mod magic;
 mod paths;
+mod reach;
 mod rules;
 
 pub use deck::KlayoutDeck;
@@ -12,4 +13,5 @@ pub use devices::{Condition, ExtractDevice, Places, Relation};
 pub use error::TechError;
 pub use magic::MagicTech;
 pub use paths::{default_deck_path, default_tech_path};
+pub use reach::{CifBlock, CifOperation, CifRule, CifStep, Tap, TapReach};
 pub use rules::RuleStatement;

@@ -31,6 +31,8 @@ pub struct MagicTech {
     resistances: Vec<Resistance>,
     devices: Vec<ExtractDevice>,
     type_places: Option<BTreeMap<String, Places>>,
+    cif_styles: Vec<CifStyleText>,
+    drc_lines: Vec<Line>,
 }
 
 /// The CIF layer of style gdsii that writes the standard-cell area.
@@ -133,6 +135,17 @@ impl MagicTech {
             _ => None,
         };
 
+        // Style lines and drc lines, for the readers of layer blocks
+        let cif_styles = styles
+            .iter()
+            .map(|style| CifStyleText {
+                name: style.name.clone(),
+                header: style.header.clone(),
+                unit_angstrom: style.scale.map(|scale| scale.unit_angstrom),
+                lines: style.lines.clone(),
+            })
+            .collect();
+
         Ok(MagicTech {
             origin: origin.to_string(),
             layers,
@@ -143,6 +156,8 @@ impl MagicTech {
             resistances,
             devices,
             type_places,
+            cif_styles,
+            drc_lines: drc.lines.clone(),
         })
     }
 
@@ -308,6 +323,26 @@ impl MagicTech {
         }
     }
 
+    /// The name that errors give the file.
+    pub(crate) fn origin(&self) -> &str {
+        &self.origin
+    }
+
+    /// The cifoutput styles of a name, in file order.
+    pub(crate) fn cif_styles_named<'a>(
+        &'a self,
+        name: &'a str,
+    ) -> impl Iterator<Item = &'a CifStyleText> {
+        self.cif_styles
+            .iter()
+            .filter(move |style| style.name == name)
+    }
+
+    /// The lines of the drc section, every style and variant together.
+    pub(crate) fn drc_lines(&self) -> &[Line] {
+        &self.drc_lines
+    }
+
     fn explain_area(&self, name: &str, error: TechError) -> TechError {
         match error {
             TechError::MissingRule {
@@ -322,7 +357,7 @@ impl MagicTech {
     }
 }
 
-const ANGSTROM_PER_NM: i64 = 10;
+pub(crate) const ANGSTROM_PER_NM: i64 = 10;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum ResistanceKind {
@@ -546,6 +581,17 @@ struct CifStyle {
     gridlimit: Option<(i64, usize)>,
     calma: Vec<(String, GdsLayer, usize)>,
     grows: Vec<FirstGrow>,
+    lines: Vec<Line>,
+}
+
+/// The lines of one cifoutput style after its header.
+#[derive(Clone, Debug)]
+pub(crate) struct CifStyleText {
+    pub(crate) name: String,
+    pub(crate) header: Line,
+    /// Angstroms in one unit of the style's distances, from its scalefactor line.
+    pub(crate) unit_angstrom: Option<i64>,
+    pub(crate) lines: Vec<Line>,
 }
 
 /// The first grow step of a layer block, in the style's distance unit.
@@ -579,6 +625,7 @@ fn read_cif_styles(section: &Section, origin: &str) -> Result<Vec<CifStyle>, Tec
                 gridlimit: None,
                 calma: Vec::new(),
                 grows: Vec::new(),
+                lines: Vec::new(),
             });
             block = None;
             continue;
@@ -586,6 +633,7 @@ fn read_cif_styles(section: &Section, origin: &str) -> Result<Vec<CifStyle>, Tec
         let style = styles
             .last_mut()
             .ok_or_else(|| line.garbled(origin, "cifoutput line before the first style"))?;
+        style.lines.push(line.clone());
         match words[0] {
             "scalefactor" => {
                 if style.scale.is_some() {
@@ -930,16 +978,16 @@ impl DrcReader<'_> {
     }
 }
 
-struct Token {
-    text: String,
-    quoted: bool,
+pub(crate) struct Token {
+    pub(crate) text: String,
+    pub(crate) quoted: bool,
 }
 
 // Split on blanks, keeping quoted text whole
 //
 // A quote left open runs to the end of the line, as Magic reads it. The kit has such a
 // line (`rect_only ... "MiM cap must be rectangular (capm.7)`).
-fn magic_tokens(text: &str) -> Vec<Token> {
+pub(crate) fn magic_tokens(text: &str) -> Vec<Token> {
     let mut tokens = Vec::new();
     let mut characters = text.chars().peekable();
     while let Some(&character) = characters.peek() {
@@ -973,7 +1021,7 @@ fn magic_tokens(text: &str) -> Vec<Token> {
 }
 
 /// The rule name in a message's closing parentheses, when it holds exactly one.
-fn single_rule_name(message: &str) -> Option<&str> {
+pub(crate) fn single_rule_name(message: &str) -> Option<&str> {
     let body = message.trim_end().strip_suffix(')')?;
     let open = body.rfind('(')?;
     let name = body[open + 1..].trim();
@@ -986,7 +1034,7 @@ fn single_rule_name(message: &str) -> Option<&str> {
     }
 }
 
-fn positive_integer(text: &str) -> Option<i64> {
+pub(crate) fn positive_integer(text: &str) -> Option<i64> {
     text.parse::<i64>().ok().filter(|value| *value > 0)
 }
 

@@ -1,0 +1,623 @@
+// icsieve abut at the limits of its seam rules
+
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
+
+use common::{icsieve, scratch, text, write_cells, write_cut, Run};
+use formats::{Cell, GdsLayer, LefSite};
+use geometry::Rect;
+use icsieve::seam::SeamRules;
+use technology::{KlayoutDeck, MagicTech};
+
+const SITE: i64 = 480;
+const HEIGHT: i64 = 3330;
+const RAIL: i64 = 240;
+const NWELL_BOTTOM: i64 = 1650;
+const BAND: i64 = 190;
+
+struct Layers {
+    standard_cell: GdsLayer,
+    nwell: GdsLayer,
+    nsdm: GdsLayer,
+    psdm: GdsLayer,
+    diff: GdsLayer,
+    tap: GdsLayer,
+    poly: GdsLayer,
+    npc: GdsLayer,
+    li: GdsLayer,
+    met1: GdsLayer,
+}
+
+fn kit() -> &'static (MagicTech, KlayoutDeck) {
+    static KIT: OnceLock<(MagicTech, KlayoutDeck)> = OnceLock::new();
+    KIT.get_or_init(|| {
+        (
+            MagicTech::read_default().expect("the kit's tech file reads"),
+            KlayoutDeck::read_default().expect("the kit's deck reads"),
+        )
+    })
+}
+
+fn layers() -> &'static Layers {
+    static LAYERS: OnceLock<Layers> = OnceLock::new();
+    LAYERS.get_or_init(|| {
+        let layer = |name: &str| kit().0.gds_layer(name).unwrap();
+        Layers {
+            standard_cell: layer("STDCELL"),
+            nwell: layer("NWELL"),
+            nsdm: layer("NSDM"),
+            psdm: layer("PSDM"),
+            diff: layer("DIFF"),
+            tap: layer("TAP"),
+            poly: layer("POLY"),
+            npc: layer("NPC"),
+            li: layer("LI"),
+            met1: layer("MET1"),
+        }
+    })
+}
+
+/// A cell with rails, an nwell 0.190 um past both side edges and the implants of a logic cell.
+fn frame(name: &str, sites: i64) -> Cell {
+    let layers = layers();
+    let width = sites * SITE;
+    let mut cell = Cell::new(name);
+    cell.add_rect(layers.standard_cell, Rect::new(0, 0, width, HEIGHT));
+    for centre in [0, HEIGHT] {
+        cell.add_rect(
+            layers.met1,
+            Rect::new(0, centre - RAIL, width, centre + RAIL),
+        );
+        cell.add_rect(layers.li, Rect::new(0, centre - 85, width, centre + 85));
+    }
+    cell.add_rect(
+        layers.nwell,
+        Rect::new(-BAND, NWELL_BOTTOM, width + BAND, HEIGHT + BAND),
+    );
+    cell.add_rect(layers.nsdm, Rect::new(0, -BAND, width, NWELL_BOTTOM));
+    cell.add_rect(
+        layers.psdm,
+        Rect::new(0, NWELL_BOTTOM, width, HEIGHT + BAND),
+    );
+    cell
+}
+
+/// A one-site tap whose implants leave the rail bands to the logic cells' implants.
+fn tap(name: &str) -> Cell {
+    let layers = layers();
+    let mut cell = Cell::new(name);
+    cell.add_rect(layers.standard_cell, Rect::new(0, 0, SITE, HEIGHT));
+    for centre in [0, HEIGHT] {
+        cell.add_rect(
+            layers.met1,
+            Rect::new(0, centre - RAIL, SITE, centre + RAIL),
+        );
+        cell.add_rect(layers.li, Rect::new(0, centre - 85, SITE, centre + 85));
+    }
+    cell.add_rect(
+        layers.nwell,
+        Rect::new(-BAND, NWELL_BOTTOM, SITE + BAND, HEIGHT + BAND),
+    );
+    cell.add_rect(layers.nsdm, Rect::new(0, -BAND, SITE, BAND));
+    cell.add_rect(layers.psdm, Rect::new(0, BAND, SITE, 1270));
+    cell.add_rect(layers.tap, Rect::new(135, 315, 345, 1145));
+    cell.add_rect(layers.nsdm, Rect::new(0, 2030, SITE, HEIGHT - BAND));
+    cell.add_rect(
+        layers.psdm,
+        Rect::new(0, HEIGHT - BAND, SITE, HEIGHT + BAND),
+    );
+    cell.add_rect(layers.tap, Rect::new(135, 2155, 345, 3015));
+    cell
+}
+
+/// Writes each cell as NAME.gds, the cell list and a site file, and runs abut on the folder.
+fn abut(folder: &Path, cells: &[Cell], extra: &[&str]) -> Run {
+    let gds = folder.join("gds");
+    std::fs::create_dir_all(&gds).unwrap();
+    let mut list = String::from("# cells of one test\n");
+    for cell in cells {
+        write_cells(
+            &gds.join(format!("{}.gds", cell.name)),
+            std::slice::from_ref(cell),
+        );
+        list.push_str(&format!("[[cell]]\nname = \"{}\"\n", cell.name));
+    }
+    let cells_file = folder.join("library.toml");
+    std::fs::write(&cells_file, list).unwrap();
+    let site_file = folder.join("site.lef");
+    let site = LefSite {
+        name: "test_site".to_string(),
+        class: "CORE".to_string(),
+        symmetry: "Y".to_string(),
+        width: SITE,
+        height: HEIGHT,
+    };
+    formats::write_lef(&site_file, &[], &[site]).unwrap();
+    let mut arguments = vec![
+        "abut",
+        text(&gds),
+        "--site",
+        "test_site",
+        "--site-lef",
+        text(&site_file),
+        "--cells",
+        text(&cells_file),
+        "--tap",
+        "test_tap",
+    ];
+    arguments.extend_from_slice(extra);
+    icsieve(&arguments)
+}
+
+fn only_line(run: &Run) -> String {
+    assert_eq!(run.status, 1, "{}", run.stderr);
+    let lines = run.lines();
+    assert_eq!(lines.len(), 1, "{lines:?}");
+    lines[0].to_string()
+}
+
+#[test]
+fn rules_match_the_numbers_the_kit_prints() {
+    let (tech, deck) = kit();
+    let rules = SeamRules::read(tech, deck).unwrap();
+    let expected = [
+        ("nwell", 840, 1270),
+        ("nsdm", 380, 380),
+        ("psdm", 380, 380),
+        ("diffusion", 150, 270),
+        ("poly", 150, 210),
+        ("npc", 270, 270),
+        ("li1", 170, 170),
+        ("met1", 140, 140),
+    ];
+    for ((name, width, space), rule) in expected.iter().zip(&rules.layers) {
+        eprintln!("{} width {} space {}", rule.name, rule.width, rule.space);
+        assert_eq!((rule.name, rule.width, rule.space), (*name, *width, *space));
+
+        // The tech file's messages print %d, so each value is compared with the deck's message
+        for (rule_name, value) in [
+            (&rule.width_rule, rule.width),
+            (&rule.space_rule, rule.space),
+        ] {
+            let deck_name = rule_name
+                .replace("diff/tap.", "difftap.")
+                .replace("met1.", "m1.");
+            let printed = format!(": {}um\")", value as f64 / 1000.0);
+            let output = format!(".output(\"{deck_name}\"");
+            let found = deck_text()
+                .lines()
+                .any(|line| line.contains(&output) && line.trim_end().ends_with(&printed));
+            assert!(found, "no {output} message ends in {printed}");
+        }
+    }
+}
+
+fn deck_text() -> &'static str {
+    static TEXT: OnceLock<String> = OnceLock::new();
+    TEXT.get_or_init(|| {
+        let path = technology::default_deck_path().unwrap();
+        std::fs::read_to_string(path).unwrap()
+    })
+}
+
+#[test]
+fn a_clean_library_passes_every_seam() {
+    let folder = scratch("abut-clean");
+    let run = abut(
+        &folder,
+        &[frame("wide", 3), frame("narrow", 2), tap("test_tap")],
+        &[],
+    );
+    assert_eq!(run.status, 0, "{}", run.stdout);
+    assert!(
+        run.stderr
+            .contains("checked 3 cells in 36 seams side by side"),
+        "{}",
+        run.stderr
+    );
+}
+
+// Pulls one cell's nwell back from its right edge
+fn nwell_pulled_back(name: &str, inside: i64) -> Cell {
+    let mut cell = frame(name, 3);
+    let width = 3 * SITE;
+    let layers = layers();
+    cell.shapes.retain(|(layer, _)| *layer != layers.nwell);
+    cell.add_rect(
+        layers.nwell,
+        Rect::new(-BAND, NWELL_BOTTOM, width - inside, HEIGHT + BAND),
+    );
+    cell
+}
+
+#[test]
+fn an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails() {
+    let folder = scratch("abut-nwell-edge");
+    let run = abut(
+        &folder,
+        &[nwell_pulled_back("pulled", 0), tap("test_tap")],
+        &[],
+    );
+    assert_eq!(run.status, 0, "{}", run.stdout);
+
+    let folder = scratch("abut-nwell-inside");
+    let run = abut(
+        &folder,
+        &[nwell_pulled_back("pulled", 5), tap("test_tap")],
+        &[],
+    );
+    assert_eq!(
+        only_line(&run),
+        "pulled|pulled N|FN (1.440, 1.650): nwell.2a: nwell gap 0.010 um across the seam, needs 1.270 um; pulled nwell stops 0.005 um inside its right edge"
+    );
+}
+
+#[test]
+fn the_planted_pull_back_gives_a_gap_of_0_380_um() {
+    let folder = scratch("abut-nwell-planted");
+    let run = abut(
+        &folder,
+        &[nwell_pulled_back("pulled", BAND), tap("test_tap")],
+        &[],
+    );
+    assert_eq!(
+        only_line(&run),
+        "pulled|pulled N|FN (1.440, 1.650): nwell.2a: nwell gap 0.380 um across the seam, needs 1.270 um; pulled nwell stops 0.190 um inside its right edge"
+    );
+}
+
+// A cell whose nsdm in its middle site reaches below the rail band by `past`
+fn inner_implant(past: i64) -> Cell {
+    let mut cell = frame("inner", 3);
+    cell.add_rect(layers().nsdm, Rect::new(SITE, -BAND - past, 2 * SITE, 0));
+    cell
+}
+
+#[test]
+fn an_implant_past_the_band_in_an_inner_site_meets_the_tap_at_one_offset() {
+    let folder = scratch("abut-inner-band");
+    let run = abut(&folder, &[inner_implant(0), tap("test_tap")], &[]);
+    assert_eq!(run.status, 0, "{}", run.stdout);
+
+    let folder = scratch("abut-inner-past");
+    let run = abut(&folder, &[inner_implant(5), tap("test_tap")], &[]);
+    let lines = run.lines();
+    assert_eq!(run.status, 1);
+
+    // Only with the tap under the middle site, in either flip of each
+    for line in &lines {
+        assert!(line.starts_with("inner/test_tap "), "{line}");
+        assert!(line.contains(" 0.480 (0.480, -0.195): nsdm over psdm: nsdm of inner over psdm of test_tap, 0.005 um deep and 0.480 um long, needs no overlap across the bottom rail; inner nsdm reaches 0.195 um past its bottom edge, test_tap psdm stops 0.190 um inside its bottom edge"), "{line}");
+    }
+    assert_eq!(lines.len(), 4, "{lines:?}");
+}
+
+// A tap whose p-tap and its psdm run into the rail band, where the row below brings nsdm
+fn tap_under_rail() -> Cell {
+    let mut cell = tap("test_tap");
+    let layers = layers();
+    cell.shapes.retain(|(layer, shape)| {
+        !(*layer == layers.nsdm && matches!(shape, formats::Shape::Rect(rect) if rect.bottom < 0))
+    });
+    cell.add_rect(layers.psdm, Rect::new(0, -BAND, SITE, BAND));
+    cell.add_rect(layers.tap, Rect::new(135, 0, 345, 315));
+    cell
+}
+
+#[test]
+fn a_tap_under_the_rail_is_counter_doped_by_the_row_below() {
+    let folder = scratch("abut-tap-under-rail");
+    let run = abut(&folder, &[frame("logic", 2), tap_under_rail()], &[]);
+    assert_eq!(run.status, 1);
+    let found = run.lines().iter().any(|line| {
+        line.contains("nsdm over psdm: nsdm of logic over psdm of test_tap on diffusion")
+    });
+    assert!(found, "{}", run.stdout);
+}
+
+// A cell with one shape at a distance from its right edge
+fn near_right_edge(name: &str, layer: GdsLayer, from_edge: i64, size: i64) -> Cell {
+    let mut cell = frame(name, 3);
+    let right = 3 * SITE - from_edge;
+    cell.add_rect(layer, Rect::new(right - size, 1000, right, 1000 + size));
+    cell
+}
+
+#[test]
+fn poly_and_npc_at_a_mirrored_seam_pass_at_the_rule_and_fail_a_step_inside() {
+    let layers = layers();
+    for (layer, rule, limit, size) in [
+        (layers.poly, "poly.2", 210, 150),
+        (layers.npc, "npc.2", 270, 270),
+    ] {
+        let folder = scratch(&format!("abut-{rule}-limit"));
+        let cell = near_right_edge("edge", layer, limit / 2, size);
+        let run = abut(&folder, &[cell, tap("test_tap")], &[]);
+        assert_eq!(run.status, 0, "{rule}: {}", run.stdout);
+
+        let folder = scratch(&format!("abut-{rule}-past"));
+        let cell = near_right_edge("edge", layer, limit / 2 - 5, size);
+        let line = only_line(&abut(&folder, &[cell, tap("test_tap")], &[]));
+        let gap = format!("gap 0.{:03} um across the seam", limit - 10);
+        assert!(line.starts_with("edge|edge N|FN "), "{line}");
+        assert!(
+            line.contains(&format!(": {rule}: ")) && line.contains(&gap),
+            "{line}"
+        );
+    }
+}
+
+// Two cells with li1 near the shared seam at two heights, each `inside` its edge
+fn li_pair(left_inside: [i64; 2], right_inside: [i64; 2]) -> [Cell; 2] {
+    let li = layers().li;
+    let width = 3 * SITE;
+    let mut left = frame("left", 3);
+    let mut right = frame("right", 3);
+    for (slot, bottom) in [1000, 2000].into_iter().enumerate() {
+        left.add_rect(
+            li,
+            Rect::new(width - 500, bottom, width - left_inside[slot], bottom + 300),
+        );
+        right.add_rect(li, Rect::new(right_inside[slot], bottom, 500, bottom + 300));
+    }
+    [left, right]
+}
+
+#[test]
+fn the_worst_of_two_unequal_gaps_is_reported_in_either_order() {
+    // The worst gap low, then high; a side that keeps 0.085 um clear is not named
+    let both = "left li1 stops 0.030 um inside its right edge, and right li1 stops 0.040 um inside its left edge";
+    let cases = [
+        ([30, 40], [40, 100], "(1.445, 1.000)", "0.070", both),
+        ([40, 30], [100, 40], "(1.445, 2.000)", "0.070", both),
+        (
+            [40, 20],
+            [80, 90],
+            "(1.475, 2.000)",
+            "0.110",
+            "left li1 stops 0.020 um inside its right edge",
+        ),
+        (
+            [20, 40],
+            [90, 80],
+            "(1.475, 1.000)",
+            "0.110",
+            "left li1 stops 0.020 um inside its right edge",
+        ),
+    ];
+    for (number, (left_inside, right_inside, place, gap, cause)) in cases.into_iter().enumerate() {
+        let folder = scratch(&format!("abut-worst-{number}"));
+        let [left, right] = li_pair(left_inside, right_inside);
+        let run = abut(&folder, &[left, right, tap("test_tap")], &[]);
+        let line = run
+            .lines()
+            .into_iter()
+            .find(|line| line.starts_with("left|right N|N "))
+            .unwrap_or_else(|| panic!("no left|right N|N line in {}", run.stdout))
+            .to_string();
+        assert_eq!(
+            line,
+            format!("left|right N|N {place}: li.3: li1 gap {gap} um across the seam, needs 0.170 um; {cause}")
+        );
+    }
+}
+
+#[test]
+fn implants_that_meet_their_like_only_at_a_corner_are_reported() {
+    // A tap with psdm below and nsdm above the nwell edge, the opposite of a logic cell
+    let layers = layers();
+    let mut swapped = tap("test_tap");
+    swapped
+        .shapes
+        .retain(|(layer, _)| *layer != layers.nsdm && *layer != layers.psdm);
+    swapped.add_rect(layers.nsdm, Rect::new(0, -BAND, SITE, BAND));
+    swapped.add_rect(layers.psdm, Rect::new(0, BAND, SITE, NWELL_BOTTOM));
+    swapped.add_rect(layers.nsdm, Rect::new(0, NWELL_BOTTOM, SITE, HEIGHT - BAND));
+    swapped.add_rect(
+        layers.psdm,
+        Rect::new(0, HEIGHT - BAND, SITE, HEIGHT + BAND),
+    );
+    let folder = scratch("abut-corner");
+    let run = abut(&folder, &[frame("logic", 2), swapped], &[]);
+    for rule in ["nsdm.1", "psdm.1"] {
+        let expected = format!(
+            "logic|test_tap N|N (0.960, 1.650): {rule}: {} corners touch across the seam",
+            &rule[..4]
+        );
+        assert!(
+            run.lines().iter().any(|line| line.starts_with(&expected)),
+            "{expected} in {}",
+            run.stdout
+        );
+    }
+}
+
+#[test]
+fn a_rail_narrowed_at_one_end_is_reported_with_its_cell() {
+    let layers = layers();
+    let mut narrowed = frame("narrowed", 3);
+    narrowed.shapes.retain(|(layer, _)| *layer != layers.met1);
+    narrowed.add_rect(layers.met1, Rect::new(0, -RAIL, 3 * SITE, RAIL));
+    narrowed.add_rect(
+        layers.met1,
+        Rect::new(SITE, HEIGHT - RAIL, 3 * SITE, HEIGHT + RAIL),
+    );
+    narrowed.add_rect(
+        layers.met1,
+        Rect::new(0, HEIGHT - RAIL + 100, SITE, HEIGHT + RAIL),
+    );
+    let folder = scratch("abut-rail");
+    let run = abut(&folder, &[narrowed, tap("test_tap")], &[]);
+    let expected = "test_tap|narrowed N|N (0.480, 3.090): rail: top rail met1 0.380 um wide on the narrowed side of the seam, needs 0.480 um from y = 3.090 as on the test_tap side; narrowed top rail met1 runs from y = 3.190 to 3.570 um at its left edge";
+    assert!(run.lines().contains(&expected), "{}", run.stdout);
+}
+
+#[test]
+fn written_rows_pass_wells_and_the_same_pair_without_taps_fails() {
+    let folder = scratch("abut-rows");
+    let rows = folder.join("rows.gds");
+    let mut logic = frame("logic", 3);
+    let layers = layers();
+    logic.add_rect(layers.diff, Rect::new(200, 500, 1240, 1000));
+    logic.add_rect(layers.diff, Rect::new(200, 2100, 1240, 2800));
+    let run = abut(
+        &folder,
+        &[logic, tap_with_contacts()],
+        &["--write", text(&rows)],
+    );
+    assert_eq!(run.status, 0, "{}", run.stdout);
+    assert!(run.stderr.contains("wrote 16 rows"), "{}", run.stderr);
+    let run = icsieve(&["wells", text(&rows)]);
+    assert_eq!(run.status, 0, "{}", run.stdout);
+
+    // The same pair with its taps left out
+    let file = formats::read_gds(&rows).unwrap();
+    let cells: Vec<Cell> = file.cells.clone();
+    let references: Vec<formats::Reference> = file
+        .references
+        .iter()
+        .filter(|reference| reference.child != "test_tap")
+        .cloned()
+        .collect();
+    let bare = folder.join("bare.gds");
+    formats::write_gds_with_references(&bare, "bare", &cells, &references).unwrap();
+    let run = icsieve(&["wells", text(&bare)]);
+    assert_eq!(run.status, 1, "{}", run.stdout);
+}
+
+// The test tap with licons under li1 on both taps, tied to the rails
+fn tap_with_contacts() -> Cell {
+    let mut cell = tap("test_tap");
+    let contact = kit().0.gds_layer("CONT").unwrap();
+    let li = layers().li;
+    for bottom in [645, 2500] {
+        cell.add_rect(contact, Rect::new(155, bottom, 325, bottom + 170));
+    }
+    cell.add_rect(li, Rect::new(85, 0, 395, 1025));
+    cell.add_rect(li, Rect::new(85, 2305, 395, HEIGHT));
+    cell
+}
+
+fn library_folder(name: &str) -> (PathBuf, Vec<Cell>) {
+    (scratch(name), vec![frame("logic", 2), tap("test_tap")])
+}
+
+#[test]
+fn an_empty_folder_a_missing_cell_and_a_cut_file_exit_2() {
+    // Every listed cell missing
+    let (folder, cells) = library_folder("abut-empty");
+    let run = abut(&folder, &cells, &[]);
+    assert_eq!(run.status, 0, "{}", run.stderr);
+    for cell in &cells {
+        std::fs::remove_file(folder.join("gds").join(format!("{}.gds", cell.name))).unwrap();
+    }
+    let again = icsieve(&[
+        "abut",
+        text(&folder.join("gds")),
+        "--site",
+        "test_site",
+        "--site-lef",
+        text(&folder.join("site.lef")),
+        "--cells",
+        text(&folder.join("library.toml")),
+    ]);
+    assert_eq!(again.status, 2);
+    assert!(again.stdout.is_empty());
+
+    // One listed cell missing
+    let (folder, cells) = library_folder("abut-missing");
+    abut(&folder, &cells, &[]);
+    std::fs::remove_file(folder.join("gds").join("logic.gds")).unwrap();
+    let run = icsieve(&[
+        "abut",
+        text(&folder.join("gds")),
+        "--site",
+        "test_site",
+        "--site-lef",
+        text(&folder.join("site.lef")),
+        "--cells",
+        text(&folder.join("library.toml")),
+    ]);
+    assert_eq!(run.status, 2);
+    assert!(
+        run.stderr.contains("logic.gds does not exist"),
+        "{}",
+        run.stderr
+    );
+
+    // One file cut mid-record
+    let (folder, cells) = library_folder("abut-cut");
+    abut(&folder, &cells, &[]);
+    write_cut(&folder.join("gds").join("logic.gds"));
+    let run = icsieve(&[
+        "abut",
+        text(&folder.join("gds")),
+        "--site",
+        "test_site",
+        "--site-lef",
+        text(&folder.join("site.lef")),
+        "--cells",
+        text(&folder.join("library.toml")),
+    ]);
+    assert_eq!(run.status, 2);
+    assert!(run.stdout.is_empty());
+}
+
+#[test]
+fn a_cell_without_a_frame_or_of_part_sites_exits_2() {
+    let layers = layers();
+    let mut frameless = frame("logic", 2);
+    frameless
+        .shapes
+        .retain(|(layer, _)| *layer != layers.standard_cell);
+    let run = abut(
+        &scratch("abut-frameless"),
+        &[frameless, tap("test_tap")],
+        &[],
+    );
+    assert_eq!(run.status, 2);
+    assert!(run.stderr.contains("no areaid.standardc"), "{}", run.stderr);
+
+    let mut odd = frame("logic", 2);
+    odd.shapes
+        .retain(|(layer, _)| *layer != layers.standard_cell);
+    odd.add_rect(layers.standard_cell, Rect::new(0, 0, 2 * SITE + 5, HEIGHT));
+    let run = abut(&scratch("abut-odd"), &[odd, tap("test_tap")], &[]);
+    assert_eq!(run.status, 2);
+    assert!(run.stderr.contains("not a whole number"), "{}", run.stderr);
+}
+
+#[test]
+fn an_unknown_site_exits_2() {
+    let folder = scratch("abut-site");
+    let cells = [frame("logic", 2), tap("test_tap")];
+    abut(&folder, &cells, &[]);
+    let run = icsieve(&[
+        "abut",
+        text(&folder.join("gds")),
+        "--site",
+        "nokit_site",
+        "--site-lef",
+        text(&folder.join("site.lef")),
+        "--cells",
+        text(&folder.join("library.toml")),
+    ]);
+    assert_eq!(run.status, 2);
+    assert!(run.stderr.contains("no SITE nokit_site"), "{}", run.stderr);
+}
+
+#[test]
+fn a_deck_without_the_implant_rules_exits_2() {
+    let folder = scratch("abut-deck");
+    let deck = folder.join("empty.drc");
+    std::fs::write(&deck, "# a deck with no rules\n").unwrap();
+    let run = abut(
+        &folder,
+        &[frame("logic", 2), tap("test_tap")],
+        &["--deck", text(&deck)],
+    );
+    assert_eq!(run.status, 2);
+    assert!(run.stderr.contains("nsdm"), "{}", run.stderr);
+}
