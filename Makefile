@@ -106,10 +106,11 @@ block: platform
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
 	@echo "block: wrote build/block/6_final.odb and build/block/6_final.gds"
 
-# Tests, icsieve on icsv and the netgen LVS test, then sign-off. Sign-off prints SIGNOFF PASS,
-# OPEN or FAIL last, and exits non-zero only on FAIL or ERROR.
+# Tests, icsieve on icsv and its routed block, the netgen LVS test and the deck script's tests, then
+# sign-off. Sign-off prints SIGNOFF PASS, OPEN or FAIL last, and exits non-zero only on FAIL or ERROR.
 check: test sieve block-wells netgen-lvs
 	bash tests/lvs/test_compare.sh
+	$(PYTHON_EXE) crates/icsieve/test_deck_seams.py
 	signoff run signoff/icsv.toml
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending

@@ -33,6 +33,10 @@ FINDING_LINE = re.compile(r"^(?P<left>[^\s|/]+)\|(?P<right>[^\s|/]+) "
                           r"\((?P<x>-?[0-9]+\.[0-9]+), (?P<y>-?[0-9]+\.[0-9]+)\): "
                           r"(?P<rule>[^:]+): (?P<measured>.+?), needs (?P<required>[^;]+); "
                           r"(?P<cause>.+)$")
+# One stacked line of icsieve abut: subject with the offset, then the same fields
+STACKED_LINE = re.compile(r"^[^\s|/]+/[^\s|/]+ \S+/\S+ -?[0-9]+\.[0-9]+ "
+                          r"\(-?[0-9]+\.[0-9]+, -?[0-9]+\.[0-9]+\): "
+                          r"[^:]+: .+?, needs [^;]+; .+$")
 MEASURED_LENGTH = re.compile(r"(-?[0-9]+\.[0-9]+) um")
 
 Finding = namedtuple("Finding", "text seam x y rule value")
@@ -159,6 +163,8 @@ def read_findings(path, cells, count):
 
         # Stacked pairs name their cells as FIRST/SECOND
         if "/" in line.split(maxsplit=1)[0]:
+            if STACKED_LINE.match(line) is None:
+                raise RunError(f"{path} line {line_number} is not a stacked finding: {line}")
             stacked += 1
             continue
 
@@ -599,9 +605,10 @@ def run_sample(arguments, cells):
     rules, counts = read_markers(sample_report)
 
     # Rates
-    if sample[0] <= one_seam[0]:
-        raise RunError(f"the sample run ({sample[0]:.3f} s) was not slower than the one-seam run "
-                       f"({one_seam[0]:.3f} s), so no time per seam can be measured")
+    if sample[0] <= one_seam[0] or sample[1] <= one_seam[1]:
+        raise RunError(f"the sample run ({sample[0]:.3f} s wall, {sample[1]:.3f} s processor) was "
+                       f"not slower than the one-seam run ({one_seam[0]:.3f} s wall, "
+                       f"{one_seam[1]:.3f} s processor), so no time per seam can be measured")
     summary = os.path.join(arguments.output, "deck_seams.txt")
     for line in write_summary(summary, arguments, total, step, cells, len(seams), one_seam, sample,
                               rules, counts):

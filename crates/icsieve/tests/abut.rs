@@ -59,8 +59,8 @@ fn layers() -> &'static Layers {
     })
 }
 
-/// A cell with rails, an nwell 0.190 um past both side edges and the implants of a logic cell.
-fn frame(name: &str, sites: i64) -> Cell {
+/// A cell of a number of sites with its frame, both rails and an nwell 0.190 um past both side edges.
+fn railed(name: &str, sites: i64) -> Cell {
     let layers = layers();
     let width = sites * SITE;
     let mut cell = Cell::new(name);
@@ -76,6 +76,14 @@ fn frame(name: &str, sites: i64) -> Cell {
         layers.nwell,
         Rect::new(-BAND, NWELL_BOTTOM, width + BAND, HEIGHT + BAND),
     );
+    cell
+}
+
+/// A logic cell: nsdm up to the nwell edge and psdm above it.
+fn frame(name: &str, sites: i64) -> Cell {
+    let layers = layers();
+    let width = sites * SITE;
+    let mut cell = railed(name, sites);
     cell.add_rect(layers.nsdm, Rect::new(0, -BAND, width, NWELL_BOTTOM));
     cell.add_rect(
         layers.psdm,
@@ -87,19 +95,7 @@ fn frame(name: &str, sites: i64) -> Cell {
 /// A one-site tap whose implants leave the rail bands to the logic cells' implants.
 fn tap(name: &str) -> Cell {
     let layers = layers();
-    let mut cell = Cell::new(name);
-    cell.add_rect(layers.standard_cell, Rect::new(0, 0, SITE, HEIGHT));
-    for centre in [0, HEIGHT] {
-        cell.add_rect(
-            layers.met1,
-            Rect::new(0, centre - RAIL, SITE, centre + RAIL),
-        );
-        cell.add_rect(layers.li, Rect::new(0, centre - 85, SITE, centre + 85));
-    }
-    cell.add_rect(
-        layers.nwell,
-        Rect::new(-BAND, NWELL_BOTTOM, SITE + BAND, HEIGHT + BAND),
-    );
+    let mut cell = railed(name, 1);
     cell.add_rect(layers.nsdm, Rect::new(0, -BAND, SITE, BAND));
     cell.add_rect(layers.psdm, Rect::new(0, BAND, SITE, 1270));
     cell.add_rect(layers.tap, Rect::new(135, 315, 345, 1145));
@@ -500,6 +496,20 @@ fn tap_with_contacts() -> Cell {
     cell
 }
 
+/// Runs abut again on a folder that `abut` wrote, with the named site.
+fn rerun(folder: &Path, site: &str) -> Run {
+    icsieve(&[
+        "abut",
+        text(&folder.join("gds")),
+        "--site",
+        site,
+        "--site-lef",
+        text(&folder.join("site.lef")),
+        "--cells",
+        text(&folder.join("library.toml")),
+    ])
+}
+
 fn library_folder(name: &str) -> (PathBuf, Vec<Cell>) {
     (scratch(name), vec![frame("logic", 2), tap("test_tap")])
 }
@@ -513,16 +523,7 @@ fn an_empty_folder_a_missing_cell_and_a_cut_file_exit_2() {
     for cell in &cells {
         std::fs::remove_file(folder.join("gds").join(format!("{}.gds", cell.name))).unwrap();
     }
-    let again = icsieve(&[
-        "abut",
-        text(&folder.join("gds")),
-        "--site",
-        "test_site",
-        "--site-lef",
-        text(&folder.join("site.lef")),
-        "--cells",
-        text(&folder.join("library.toml")),
-    ]);
+    let again = rerun(&folder, "test_site");
     assert_eq!(again.status, 2);
     assert!(again.stdout.is_empty());
 
@@ -530,16 +531,7 @@ fn an_empty_folder_a_missing_cell_and_a_cut_file_exit_2() {
     let (folder, cells) = library_folder("abut-missing");
     abut(&folder, &cells, &[]);
     std::fs::remove_file(folder.join("gds").join("logic.gds")).unwrap();
-    let run = icsieve(&[
-        "abut",
-        text(&folder.join("gds")),
-        "--site",
-        "test_site",
-        "--site-lef",
-        text(&folder.join("site.lef")),
-        "--cells",
-        text(&folder.join("library.toml")),
-    ]);
+    let run = rerun(&folder, "test_site");
     assert_eq!(run.status, 2);
     assert!(
         run.stderr.contains("logic.gds does not exist"),
@@ -551,16 +543,7 @@ fn an_empty_folder_a_missing_cell_and_a_cut_file_exit_2() {
     let (folder, cells) = library_folder("abut-cut");
     abut(&folder, &cells, &[]);
     write_cut(&folder.join("gds").join("logic.gds"));
-    let run = icsieve(&[
-        "abut",
-        text(&folder.join("gds")),
-        "--site",
-        "test_site",
-        "--site-lef",
-        text(&folder.join("site.lef")),
-        "--cells",
-        text(&folder.join("library.toml")),
-    ]);
+    let run = rerun(&folder, "test_site");
     assert_eq!(run.status, 2);
     assert!(run.stdout.is_empty());
 }
@@ -594,16 +577,7 @@ fn an_unknown_site_exits_2() {
     let folder = scratch("abut-site");
     let cells = [frame("logic", 2), tap("test_tap")];
     abut(&folder, &cells, &[]);
-    let run = icsieve(&[
-        "abut",
-        text(&folder.join("gds")),
-        "--site",
-        "nokit_site",
-        "--site-lef",
-        text(&folder.join("site.lef")),
-        "--cells",
-        text(&folder.join("library.toml")),
-    ]);
+    let run = rerun(&folder, "nokit_site");
     assert_eq!(run.status, 2);
     assert!(run.stderr.contains("no SITE nokit_site"), "{}", run.stderr);
 }
