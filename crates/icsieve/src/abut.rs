@@ -511,13 +511,19 @@ fn describe(
                 )
             };
 
-            // A side is at fault unless it keeps half the spacing clear of its edge
+            // Beside a shape that reaches the edge, a shape that stops short is at fault. Between
+            // two that stop short, each that keeps less than half the spacing clear is at fault.
             let first_words = extent(first, rule.name, first_edge, *left_reach);
             let second_words = extent(second, rule.name, second_edge, *right_reach);
-            let clear = |reach: i64| -2 * reach >= rule.space;
-            let cause = match (clear(*left_reach), clear(*right_reach)) {
-                (false, true) => first_words,
-                (true, false) => second_words,
+            let half_clear = |reach: i64| -2 * reach >= rule.space;
+            let at_fault = match (*left_reach >= 0, *right_reach >= 0) {
+                (true, false) => (false, true),
+                (false, true) => (true, false),
+                _ => (!half_clear(*left_reach), !half_clear(*right_reach)),
+            };
+            let cause = match at_fault {
+                (true, false) => first_words,
+                (false, true) => second_words,
                 _ if first_words == second_words => first_words,
                 _ => format!("{first_words}, and {second_words}"),
             };

@@ -595,3 +595,20 @@ fn a_deck_without_the_implant_rules_exits_2() {
     assert_eq!(run.status, 2);
     assert!(run.stderr.contains("nsdm"), "{}", run.stderr);
 }
+
+#[test]
+fn beside_npc_that_reaches_the_edge_the_cell_that_stops_short_is_named() {
+    // One cell's npc ends at its right edge, the other's stops 0.160 um inside its left edge
+    let npc = layers().npc;
+    let mut reaching = frame("reaching", 3);
+    reaching.add_rect(npc, Rect::new(3 * SITE - 300, 1000, 3 * SITE, 1400));
+    let mut short = frame("short", 3);
+    short.add_rect(npc, Rect::new(160, 1000, 460, 1400));
+    let run = abut(
+        &scratch("abut-npc-cause"),
+        &[reaching, short, tap("test_tap")],
+        &[],
+    );
+    let expected = "reaching|short N|N (1.520, 1.000): npc.2: npc gap 0.160 um across the seam, needs 0.270 um; short npc stops 0.160 um inside its left edge";
+    assert!(run.lines().contains(&expected), "{}", run.stdout);
+}
