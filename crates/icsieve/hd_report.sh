@@ -110,6 +110,7 @@ ratio=$(awk -v deck="$deck_ms" -v own="$icsieve_ms" 'BEGIN { printf "%.0f", deck
     sed "s|$kit/||g" "$work/deck/deck_seams.txt"
     echo
     echo "### abut's findings beside the deck's markers on the first 40 reported seams"
+    sed -n '/^markers /,$p' "$work/matches/deck_seams.txt"
     sed "s|$kit/||g" "$work/matches/deck_matches.txt"
 } >> "$work/report"
 
