@@ -71,14 +71,17 @@ only rows whose reason starts with 'tool:'. `signoff lock` compares the project 
 ## icsieve
 
 icsieve reads a library's files with the kit's Magic tech file, which it finds at
-`$PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech` unless you name another with `--tech`. Every rule value, grid and device
-name comes from that file, so the commands run as typed.
+`$PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech` unless you name another with `--tech`. `abut` also reads the kit's
+KLayout deck, `$PDK_ROOT/$PDK/libs.tech/klayout/drc/sky130A_mr.drc` unless you name another with `--deck`. Every rule
+value, grid and device name comes from those files, so the commands run as typed.
 
 | command | checks | values from |
 |---|---|---|
 | `icsieve names merged.gds` | every structure name that the file holds more than once with different contents, and what differs | none |
 | `icsieve grid GDS...` | every vertex, path point, reference origin (each copy of an array) and label on the manufacturing grid | the `gridlimit` of the tech file's gdsii output style |
 | `icsieve models NETLIST...` | each device's netlisted model against the name that extraction gives it at its width, and W or L at the wrong unit scale | the tech file's `device` lines and its `cifinput` style |
+| `icsieve abut GDS... --site SITE` | every cell beside every cell and stacked over every cell, and each seam's rails, width and spacing, and nsdm over psdm | the tech file's and the deck's rules, and the SITE of `--site-lef` |
+| `icsieve wells GDS` | every diffusion of a row or block within reach of a tap of its well, and every nwell tapped | the tech file's `ptap_reach` and `ntap_reach` steps |
 
 Each command prints one line for each finding on standard output, in the form
 `SUBJECT PLACE: RULE: MEASURED, needs REQUIRED; CAUSE`, and its progress and the number of subjects it checked on
@@ -94,9 +97,77 @@ icsv_conb_1 XMN cells/icsv_conb_1.cdl:6: extracted model: sky130_fd_pr__nfet_01v
 | 1 | one finding or more |
 | 2 | an input is missing or cannot be read, a line cannot be parsed (the message names the file and line), a listed cell has no file, or nothing was checked |
 
-`grid` and `models` take files or folders. For a folder they check `NAME.gds` or `NAME.cdl` of every cell that
-`cells/library.toml` lists, or that another list names with `--cells` (a library TOML file, or a LEF file whose
-MACROs are the list). `names --cells LIST` requires every listed cell to be a structure of the file.
+`grid`, `models` and `abut` take files or folders. For a folder they check `NAME.gds` or `NAME.cdl` of every cell
+that `cells/library.toml` lists, or that another list names with `--cells` (a library TOML file, or a LEF file whose
+MACROs are the list). `abut` given a file takes each listed cell from the file's structure of that name.
+`names --cells LIST` requires every listed cell to be a structure of the file.
+
+### How abut places cells
+
+`abut` takes each cell's frame from its areaid.standardc box and requires the frame to be a whole number of sites
+wide. Cells more than one site high are listed on standard error and not placed. Side by side, every cell meets
+every cell, itself included, in the orientation pairs N|N, N|FN, FN|N and FN|FN. Stacked, every pair of cells shares
+the bottom rail and the top rail, the second cell in the flipped row (FS or S), in both flips of each cell and at
+every whole-site offset at which the two overlap. The tap is one of the cells, so it meets every cell both ways.
+
+At each seam `abut` checks the layers below. A spacing is Euclidean, so corners that are too close count, and
+corners that touch with nothing joining them are a fault of zero spacing. A part of the merged layer narrower
+than the width rule is a fault. Each seam reports the worst fault of each rule.
+
+| layer | width rule | spacing rule | from |
+|---|---|---|---|
+| nwell | nwell.1 | nwell.2a | tech file |
+| nsdm | nsdm.2 | nsdm.1 | deck |
+| psdm | psdm.2 | psdm.1 | deck |
+| diffusion (diff and tap) | diff/tap.1 | diff/tap.3 | tech file |
+| poly | poly.1a | poly.2 | tech file |
+| npc | npc.1 | npc.2 | deck |
+| li1 | li.1 | li.3 | tech file |
+| met1 | met1.1 | met1.2 | tech file |
+
+Side by side, the li1 and met1 that cross the seam at each rail must span the same height on both sides, or the
+finding `rail` names the narrower side. Across a seam, one cell's nsdm over the other cell's psdm is a finding
+`nsdm over psdm` of any size, marked where it lies on diffusion, because the kit's deck checks the overlap only on
+diffusion and never on tap. An overlap that one cell holds on its own is left to that cell's own checks.
+
+The cause names the cell whose edge opens a gap. A cell is named unless it keeps at least half the spacing rule
+clear of its edge, so an npc that ends at its edge is named beside a neighbour that keeps 0.135 µm clear, and an
+nwell pulled back inside the edge is named beside a mirror of itself:
+
+```
+icsv_inv_1|icsv_inv_1 N|FN (1.440, 1.650): nwell.2a: nwell gap 0.380 um across the seam, needs 1.270 um; icsv_inv_1 nwell stops 0.190 um inside its right edge
+```
+
+A side-by-side subject is `LEFT|RIGHT` with the two orientations, and its place is in the pair's frame, the left
+frame's corner at (0, 0). A stacked subject is `FIRST/SECOND` with the orientations and the second cell's x offset in
+µm, the first cell in the row of orientation N and the second in the flipped row. Its place is in the first cell's
+frame, so y = 0 is the bottom rail and the row height is the top rail.
+
+`abut` keeps only the shapes within the spacing rule of each seam, widened by the farthest that any cell of the
+library draws that layer past its edge. It checks each group of layers apart, and keeps each distinct edge strip
+and each distinct one-site window along a rail once, so its time follows the number of distinct strips. `--jobs`
+sets its threads, one for each core unless you say. `--write rows.gds` writes every side-by-side pair as a row of
+its own between two taps named by `--tap` (default `icsv_tap`), each row a structure that places the four cells.
+
+### How wells grows the reach
+
+`wells` checks the top structures that place other structures, such as the rows that `abut --write` lays and a
+routed block, each as one subject. A lone cell is not a subject. A p-tap is a licon under li1 on tap or diffusion in
+psdm outside nwell, and an n-tap the same in nsdm inside nwell, as the tech file's `cifinput` style reads them. Each
+reach grows from its taps' licons in the steps of the tech file's `ptap_reach` and `ntap_reach` blocks, with the
+well mask applied after each step, so it is a square of 14.915 µm about the licon edge that never crosses a well
+edge. Every piece of ndiff outside the p-tap reach (LU.2), every piece of pdiff outside the n-tap reach (LU.3) and
+every nwell without an n-tap (nwell.4) is a finding. Deep nwell stops the command with exit status 2.
+
+### What abut and wells leave out
+
+- `abut` does not place cells more than one site high. It lists them on standard error.
+- For `nsdm over psdm`, `abut` names both cells with how far each implant reaches, because which of them broke the
+  library's convention depends on where the library keeps its implants, which the command does not know.
+- `abut --write` lays each pair between two taps at the row's ends only. A pair wider than twice the tap reach,
+  which only the widest cells of sky130_fd_sc_hd can make, has diffusion out of reach in that row.
+- `wells` takes ndiff and pdiff as all diffusion in the implant, under no poly. Magic also leaves out diffusion
+  under both implants or under the diode and diffres markers, so `wells` checks more diffusion than Magic there.
 
 ### How models predicts a name
 
@@ -124,27 +195,45 @@ an `rsubcircuit`) and elements other than M and X are counted on standard error 
 target/release/icsieve names build/icsv.gds --cells cells/library.toml
 target/release/icsieve grid build/gds
 target/release/icsieve models SCHEMATICS
+target/release/icsieve abut build/gds --site icsv_333 --write build/rows.gds
+target/release/icsieve wells build/rows.gds
 ```
+
+`make check` also runs `icsieve wells build/block/6_final.gds` on the routed block (`make block-wells`). On commit
+261a86d, `abut` checked the six cells in 144 seams side by side and 780 stackings and found nothing, and `wells`
+found every diffusion of the 144 rows, and of the block, within reach.
 
 `models` reads every cell's schematic except the tap's. The tap's schematic ties its wells through the `ntap1` and
 `ptap1` elements that sign-off's lvs reads as wires. No sky130 extraction names them, so `models` reports both.
 
 ### On sky130_fd_sc_hd
 
-`make hd-report` runs the three commands on the kit's merged GDS, CDL and SPICE and writes `doc/hd_findings.txt`,
-which CI prints and which does not gate it. A command that cannot run fails the report. The table gives the
-findings of `make hd-report` on commit 5a71af7, which are the committed `doc/hd_findings.txt`.
+`make hd-report` runs the five commands on the kit's merged GDS, CDL, SPICE and LEF and writes
+`doc/hd_findings.txt`, which CI prints and which does not gate it. A command that cannot run fails the report.
+`abut` runs with site unithd, whose SITE statement the script copies out of the kit's tech LEF, and with
+sky130_fd_sc_hd__tapvpwrvgnd_1 as the tap. `wells` runs on the 1,936 rows that `abut --write` lays for 22 cells,
+every 20th cell of the LEF and the tap, since rows of all 430 cells would fill a GDS file of some 250 MB. The table
+gives the findings of `make hd-report` on commit 5a71af7 for the first three commands and on commit dbd987a for
+`abut` and `wells`.
 
 | command | subjects | findings |
 |---|---|---|
 | `names` | 446 structure names | none |
 | `grid` | 446 structures | 16 points off the 5 nm grid in 9 cells |
 | `models` | 13,747 devices in the CDL and the SPICE | none |
+| `abut` | 430 cells in 739,600 seams side by side and 17,534,540 stackings | 156 npc.2 gaps side by side |
+| `wells` | 1,936 rows | none |
 
 Every off-grid point lies on a label or pin purpose, none on a mask layer. Twelve are text labels on 64/5, 64/59
 and 68/5, such as VPWR at y = 2.598 µm in the seven lpflow_lsbuf isowell cells. The other four are the corners of
 a SUBPIN shape (122/16) in sky130_fd_sc_hd__a2111oi_1, from y = -0.067 to 0.103 µm. The plan asks for labels on
 the grid as well as shapes, so these stand as findings.
+
+All 156 findings are npc gaps between sky130_fd_sc_hd__and2_0 or sky130_fd_sc_hd__conb_1 and one of 59 other
+cells, 136 seams with and2_0 and 20 with conb_1. The 59 draw npc up to a side edge. and2_0 keeps its npc 0.160 µm
+inside its left edge and conb_1 0.255 µm inside both edges, which leaves a gap below npc.2's 0.27 µm, so `abut`
+names and2_0 or conb_1 as the cause. The seven lpflow_lsbuf isowell cells are two rows high and
+were not placed.
 
 The kit's CDL names its 209 narrow nfets (207 of 0.36 µm and 2 of 0.39 µm) special_nfet_01v8 and its two 0.36 µm
 hvt pfets special_pfet_01v8_hvt, and so does its SPICE. `models` predicts the same names for all of them.
@@ -157,6 +246,19 @@ in the page cache.
 | `names` | the merged GDS, 4.2 MB | 0.14 | 21 |
 | `grid` | the merged GDS, 4.2 MB | 0.12 | 28 |
 | `models` | the CDL and the SPICE, 1.0 and 0.9 MB | 0.21 | 19 |
+
+`abut` on the whole library took 7.74 s of wall time on all 8 cores of this machine in that run of commit dbd987a,
+within the 30 s the plan aims at. Its side-by-side pass took 1.47 s, which is 0.0159 ms of one thread per seam,
+counted as the pass's wall time times its 8 threads over 739,600 seams. `abut` checks each distinct pair of edge
+strips once, and hd's 739,600 seams hold 428,771 distinct pairs. In the same run the kit's KLayout deck, with its
+front-end and back-end checks on one thread, took 63.45 ms of processor time per seam on 300 of the same seams,
+every 2465th in `abut`'s order, after a run on one seam was taken off for its start-up. The deck therefore took
+about 4,000 times as long per seam (3,991 in that run). Three runs of `make hd-report` on all 8 cores, on commits
+57e8bd0, 261a86d and dbd987a, gave ratios of 3,742, 4,963 and 3,991, since both times vary from run to run.
+
+The deck also ran on the first 40 seams that `abut` reports. It marks npc.2 at each of them, at the same distance
+to 1 nm and at `abut`'s place, and marks nothing else there. On the 300 sampled seams it marks one fault, an m1.6
+area of sky130_fd_sc_hd__tapvgnd2_1 inside that cell, a fault of that cell alone.
 
 ## The library
 
@@ -589,6 +691,8 @@ on the patched one and print the entry's `says` text.
 | `duplicate_name.patch` | writes a second icsv_inv_1, without its last shape, into the merged `build/icsv.gds` | `make views` | `make sieve`, through `icsieve names` |
 | `off_grid.patch` | moves the left edge of icsv_inv_1's nfet diffusion 1 nm off the grid | `make views` | `make sieve`, through `icsieve grid` |
 | `conb_nfet_model.patch` | names icsv_conb_1's 0.36 µm nfet `sky130_fd_pr__nfet_01v8` in its schematic | `make views` | `make sieve` (through `icsieve models`), `make netgen-lvs`, and `lvs` |
+| `nwell_pullback.patch` | pulls icsv_inv_1's nwell back from 0.190 µm past its right edge to 0.190 µm inside it | `make views` | `make sieve`, through `icsieve abut`, against icsv_inv_1 mirrored with a gap of 0.380 µm |
+| `rail_narrowed.patch` | narrows icsv_nand2_1's VPWR rail on met1 by 0.100 µm over its first site | `make views` | `make sieve`, through `icsieve abut` |
 
 Sign-off's `lvs` does not catch the narrow-model fault, because it compares special_nfet_01v8 as nfet_01v8. That
 entry stays in `signoff/pending` under a 'tool:' row, and `icsieve models` and `make netgen-lvs` stand in for it.
@@ -615,7 +719,7 @@ define, so the script defines each as the zero-ohm resistor that Magic writes fo
 | `crates/formats` | GDS through gds21 and LEF through lef21 |
 | `crates/generator` | `icsv-gen`, one source file for each cell family, `icsv-tracks`, and the count of a tap's ties |
 | `crates/characterizer` | `icsv-char`, its Liberty and Verilog writers, and `icsv-compare` |
-| `crates/icsieve` | the `icsieve` checker and `hd_report.sh`, which writes `doc/hd_findings.txt` |
+| `crates/icsieve` | the `icsieve` checker, `hd_report.sh`, which writes `doc/hd_findings.txt`, and `deck_seams.py`, which runs the kit's KLayout deck on seams for that report |
 | `template/icsv.toml` | the template |
 | `cells/` | `library.toml` (names, ports, functions, sizes), the hand-written CDL of each cell, `characterise.toml` (the table grids) and the tap's tie netlist |
 | `benches/` | SPICE testbenches that sign-off runs, and the kit tap's tie netlist that bounds the tap's bench |
