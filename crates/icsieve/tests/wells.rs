@@ -415,3 +415,26 @@ fn a_wrong_tech_file_exits_2() {
     assert_eq!(run.status, 2);
     assert!(run.stdout.is_empty());
 }
+
+#[test]
+fn a_folder_or_a_row_that_places_a_missing_cell_exits_2() {
+    let folder = scratch("wells-folder");
+    let run = wells(&folder);
+    assert_eq!(run.status, 2);
+    assert!(run.stdout.is_empty());
+
+    // A row whose only cell is not in the file
+    let path = folder.join("missing.gds");
+    let mut row = gds21::GdsStruct::new("row");
+    row.elems
+        .push(gds21::GdsElement::GdsStructRef(gds21::GdsStructRef {
+            name: "absent".into(),
+            xy: gds21::GdsPoint::new(0, 0),
+            ..Default::default()
+        }));
+    common::write_structures(&path, 1e-9, vec![row]);
+    let run = wells(&path);
+    assert_eq!(run.status, 2);
+    assert!(run.stdout.is_empty());
+    assert!(run.stderr.contains("absent"), "{}", run.stderr);
+}
