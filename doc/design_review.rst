@@ -58,8 +58,9 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - The planted fault pulls icsv_inv_1's right nwell edge back by 0.38 µm. It is caught against icsv_inv_1
        mirrored, with a gap of 0.380 µm.
      - the fault entry ``nwell_pullback``, caught by ``icsieve abut`` against icsv_inv_1 mirrored with a gap of
-       0.380 µm; the ``abut`` tests ``an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails`` (gap 0.010 µm)
-       and ``the_planted_pull_back_gives_a_gap_of_0_380_um``
+       0.380 µm; the ``abut`` tests ``pulling_the_nwell_back_by_0_000_or_0_005_um_opens_no_gap``,
+       ``an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails`` (gap 0.010 µm) and
+       ``the_planted_pull_back_gives_a_gap_of_0_380_um``
    * - 6
      - Magic grows the tap licon orthogonally by 14.915 µm in steps and cuts the reach by the nwell after each
        step. The plan measured 15 µm in Euclidean distance across wells. It also scaled ``gridlimit 5`` into 50 nm.

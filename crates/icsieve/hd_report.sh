@@ -114,6 +114,9 @@ ratio=$(awk -v deck="$deck_ms" -v own="$icsieve_ms" 'BEGIN { printf "%.0f", deck
     sed "s|$kit/||g" "$work/matches/deck_matches.txt"
 } >> "$work/report"
 
+# Name the kit's files from the kit's folder, as on any machine
+sed -i "s|$PDK_ROOT/$PDK/||g" "$work/report"
+
 mkdir -p "$(dirname "$output")"
 cp "$work/report" "$output"
 echo "hd-report: wrote $output"

@@ -251,6 +251,17 @@ fn an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails() {
 }
 
 #[test]
+fn pulling_the_nwell_back_by_0_000_or_0_005_um_opens_no_gap() {
+    // The nwell runs 0.190 um past the edge, so a short pull-back still overlaps the mirror's
+    for pull_back in [0, 5] {
+        let folder = scratch(&format!("abut-nwell-pull-back-{pull_back}"));
+        let cell = nwell_pulled_back("pulled", pull_back - BAND);
+        let run = abut(&folder, &[cell, tap("test_tap")], &[]);
+        assert_eq!(run.status, 0, "{pull_back} nm: {}", run.stdout);
+    }
+}
+
+#[test]
 fn the_planted_pull_back_gives_a_gap_of_0_380_um() {
     let folder = scratch("abut-nwell-planted");
     let run = abut(
@@ -328,10 +339,12 @@ fn poly_and_npc_at_a_mirrored_seam_pass_at_the_rule_and_fail_a_step_inside() {
         (layers.poly, "poly.2", 210, 150),
         (layers.npc, "npc.2", 270, 270),
     ] {
-        let folder = scratch(&format!("abut-{rule}-limit"));
-        let cell = near_right_edge("edge", layer, limit / 2, size);
-        let run = abut(&folder, &[cell, tap("test_tap")], &[]);
-        assert_eq!(run.status, 0, "{rule}: {}", run.stdout);
+        for clear in [limit / 2, limit / 2 + 5] {
+            let folder = scratch(&format!("abut-{rule}-clear-{clear}"));
+            let cell = near_right_edge("edge", layer, clear, size);
+            let run = abut(&folder, &[cell, tap("test_tap")], &[]);
+            assert_eq!(run.status, 0, "{rule} {clear} nm clear: {}", run.stdout);
+        }
 
         let folder = scratch(&format!("abut-{rule}-past"));
         let cell = near_right_edge("edge", layer, limit / 2 - 5, size);
