@@ -213,7 +213,7 @@ found every diffusion of the 144 rows, and of the block, within reach.
 `abut` runs with site unithd, whose SITE statement the script copies out of the kit's tech LEF, and with
 sky130_fd_sc_hd__tapvpwrvgnd_1 as the tap. `wells` runs on the 1,936 rows that `abut --write` lays for 22 cells,
 every 20th cell of the LEF and the tap, since rows of all 430 cells would fill a GDS file of some 250 MB. The table
-gives the findings of `make hd-report` on commit 5a71af7 for the first three commands and on commit dbd987a for
+gives the findings of `make hd-report` on commit 5a71af7 for the first three commands and on commit d4baaa3 for
 `abut` and `wells`.
 
 | command | subjects | findings |
@@ -247,18 +247,28 @@ in the page cache.
 | `grid` | the merged GDS, 4.2 MB | 0.12 | 28 |
 | `models` | the CDL and the SPICE, 1.0 and 0.9 MB | 0.21 | 19 |
 
-`abut` on the whole library took 7.74 s of wall time on all 8 cores of this machine in that run of commit dbd987a,
-within the 30 s the plan aims at. Its side-by-side pass took 1.47 s, which is 0.0159 ms of one thread per seam,
+`abut` on the whole library took 7.46 s of wall time on all 8 cores of this machine in that run of commit d4baaa3,
+within the 30 s the plan aims at. Its side-by-side pass took 1.66 s, which is 0.0180 ms of one thread per seam,
 counted as the pass's wall time times its 8 threads over 739,600 seams. `abut` checks each distinct pair of edge
 strips once, and hd's 739,600 seams hold 428,771 distinct pairs. In the same run the kit's KLayout deck, with its
-front-end and back-end checks on one thread, took 63.45 ms of processor time per seam on 300 of the same seams,
+front-end and back-end checks on one thread, took 60.4 ms of processor time per seam on 300 of the same seams,
 every 2465th in `abut`'s order, after a run on one seam was taken off for its start-up. The deck therefore took
-about 4,000 times as long per seam (3,991 in that run). Three runs of `make hd-report` on all 8 cores, on commits
-57e8bd0, 261a86d and dbd987a, gave ratios of 3,742, 4,963 and 3,991, since both times vary from run to run.
+about 3,400 times as long per seam (3,356 in that run). Four runs of `make hd-report` on all 8 cores, on commits
+57e8bd0, 261a86d, dbd987a and d4baaa3, gave ratios of 3,742, 4,963, 3,991 and 3,356, since both times vary from
+run to run.
+
+Per thread, `abut` runs faster on fewer threads, so the ratio depends on the cores it is given. The table sets the
+run above beside the `make hd-report` step of the 2-core CI run of commit b1ef138 (see "CI time").
+
+| run | threads | `abut` wall time (s) | side-by-side pass (s) | ms of one thread per seam | deck, ms per seam | ratio |
+|---|---|---|---|---|---|---|
+| `make hd-report`, commit d4baaa3 | 8 | 7.46 | 1.66 | 0.0180 | 60.4 | 3,356 |
+| `.ci/run` held to 2 cores, commit b1ef138 | 2 | 15.05 | 3.03 | 0.0082 | 69.73 | 8,504 |
 
 The deck also ran on the first 40 seams that `abut` reports. It marks npc.2 at each of them, at the same distance
 to 1 nm and at `abut`'s place, and marks nothing else there. On the 300 sampled seams it marks one fault, an m1.6
-area of sky130_fd_sc_hd__tapvgnd2_1 inside that cell, a fault of that cell alone.
+metal area. A run on the same sample while the script was written placed that marker on an m1 island inside
+sky130_fd_sc_hd__tapvgnd2_1, clear of both its side edges, so it is a fault of that cell alone.
 
 ## The library
 
@@ -765,6 +775,20 @@ that `.ci/run` printed and the log's last write.
 | `make check`, with `make sieve`, `make netgen-lvs` and the netgen test's own cases | 558 |
 | sign-off's `faults` check, seven entries, from sign-off's own report | 165 |
 | whole `.ci/run` | 773 |
+
+`icsieve abut` and `wells`, the deck's runs in `make hd-report` and the deck script's tests came next. A clean clone
+of commit b1ef138, held to 2 cores with an empty HOME while other builds ran on the remaining cores, took 1,189 s in
+all, from the step times that `.ci/run` printed and the log's last write.
+
+| step | 2 cores (s) |
+|---|---|
+| install and build, crates fetched into an empty HOME | 274 |
+| `make hd-report`, with `abut` on the whole library and two runs of the deck | 68 |
+| `make check`, with `abut`, `wells` and the deck script's tests | 847 |
+| sign-off's `faults` check, nine entries, from sign-off's own report | 299 |
+| whole `.ci/run` | 1,189 |
+
+The whole run now takes about 20 minutes on 2 cores, inside the 60 minutes that CI allows.
 
 ## Known misses
 
