@@ -67,14 +67,14 @@ impl Flip {
     }
 }
 
-/// The site that every cell must fill a whole number of, and its tap cell.
+/// The site that every cell must fill a whole number of.
 #[derive(Clone, Debug)]
 pub struct Site {
     pub width: i64,
     pub height: i64,
 }
 
-/// What abut was given and what it counted.
+/// What abut found, and what it placed and counted.
 pub struct AbutRun {
     pub report: Report,
     pub cells: usize,
