@@ -6,4 +6,4 @@ mod region;
 
 pub use polygon::{GeometryError, Polygon};
 pub use rect::{Point, Rect};
-pub use region::Region;
+pub use region::{merge_spans, Region};

@@ -366,7 +366,8 @@ fn breakpoints(values: impl Iterator<Item = i64>) -> Vec<i64> {
 }
 
 /// Sorts spans and merges those that overlap or touch, dropping empty ones.
-fn merge_spans(mut spans: Vec<Span>) -> Vec<Span> {
+/// Sorts spans `(low, high)` and joins those that overlap or touch, dropping empty ones.
+pub fn merge_spans(mut spans: Vec<(i64, i64)>) -> Vec<(i64, i64)> {
     spans.retain(|(left, right)| left < right);
     spans.sort_unstable();
     let mut merged: Vec<Span> = Vec::with_capacity(spans.len());

@@ -11,6 +11,7 @@ use geometry::{Point, Rect, Region};
 use crate::seam::{
     check_seam, worst_of_each_rule, Fault, Group, Rail, RailLines, SeamFault, SeamRules, Side, FAR,
 };
+use crate::shapes::layer_regions;
 use crate::{micrometres, place, Finding, InputError, Report};
 
 /// A library cell in its own frame, the lower left corner of its areaid.standardc box at the origin.
@@ -133,28 +134,16 @@ fn library_cell(
     shapes: &[(formats::GdsLayer, Shape)],
     rules: &SeamRules,
 ) -> Result<LibraryCell, InputError> {
-    let region_of = |layers: &[formats::GdsLayer]| -> Result<Region, InputError> {
-        let mut rects = Vec::new();
-        for (layer, shape) in shapes {
-            if !layers.contains(layer) {
-                continue;
-            }
-            match shape {
-                Shape::Rect(rect) => rects.push(*rect),
-                Shape::Polygon(points) => {
-                    let polygon = geometry::Polygon::new(points.clone());
-                    let region = Region::from_polygon(&polygon).map_err(|error| {
-                        InputError(format!("{name}: a polygon on {layer}: {error}"))
-                    })?;
-                    rects.extend(region.rects());
-                }
-            }
-        }
-        Ok(Region::from_rects(rects))
+    let drawn = layer_regions(name, shapes)?;
+    let region_of = |layers: &[formats::GdsLayer]| {
+        layers
+            .iter()
+            .filter_map(|layer| drawn.get(layer))
+            .fold(Region::new(), |union, region| union.union(region))
     };
 
     // Frame from areaid.standardc
-    let Some(frame) = region_of(&[rules.standard_cell])?.bbox() else {
+    let Some(frame) = region_of(&[rules.standard_cell]).bbox() else {
         return Err(InputError(format!(
             "{name} has no areaid.standardc ({}) to give its frame",
             rules.standard_cell
@@ -162,7 +151,7 @@ fn library_cell(
     };
     let mut regions = Vec::with_capacity(rules.layers.len());
     for rule in &rules.layers {
-        regions.push(region_of(&rule.layers)?.translated(-frame.left, -frame.bottom));
+        regions.push(region_of(&rule.layers).translated(-frame.left, -frame.bottom));
     }
     Ok(LibraryCell {
         name: name.to_string(),

@@ -9,6 +9,7 @@ pub mod names;
 pub mod netlist;
 pub mod number;
 pub mod seam;
+pub mod shapes;
 pub mod wells;
 
 pub use finding::{micrometres, place, Finding, InputError, Report};

@@ -513,7 +513,7 @@ fn implants(left: &[Region], right: &[Region], faults: &mut Vec<SeamFault>) {
 
 // The span along the seam of the side's shapes that cross the line at one rail
 fn rail_span(region: &Region, on_left: bool, line: i64) -> Option<(i64, i64)> {
-    let mut spans: Vec<(i64, i64)> = region
+    let spans: Vec<(i64, i64)> = region
         .rects()
         .into_iter()
         .filter(|rect| {
@@ -525,15 +525,7 @@ fn rail_span(region: &Region, on_left: bool, line: i64) -> Option<(i64, i64)> {
         })
         .map(|rect| (rect.bottom, rect.top))
         .collect();
-    spans.sort();
-    let mut merged: Vec<(i64, i64)> = Vec::new();
-    for (low, high) in spans {
-        match merged.last_mut() {
-            Some(last) if low <= last.1 => last.1 = last.1.max(high),
-            _ => merged.push((low, high)),
-        }
-    }
-    merged
+    geometry::merge_spans(spans)
         .into_iter()
         .find(|&(low, high)| low <= line && line <= high)
 }

@@ -3,11 +3,12 @@
 use std::collections::HashMap;
 use std::path::Path;
 
-use formats::{GdsFile, GdsLayer, Shape};
-use geometry::{Polygon, Rect, Region};
+use formats::{GdsFile, GdsLayer};
+use geometry::{Rect, Region};
 use technology::{CifOperation, CifRule, MagicTech, Tap, TapReach, TechError};
 
 use crate::finding::{micrometres, place};
+use crate::shapes::layer_regions;
 use crate::{Finding, InputError, Report};
 
 /// The CIF layer of style gdsii that holds deep nwell, which standard cells never draw.
@@ -382,26 +383,8 @@ fn drawn_layers(
     let shapes = file
         .flattened(index)
         .map_err(|reason| InputError(format!("{}: {reason}", path.display())))?;
-    let mut rects: HashMap<GdsLayer, Vec<Rect>> = HashMap::new();
-    for (layer, shape) in shapes {
-        let entry = rects.entry(layer).or_default();
-        match shape {
-            Shape::Rect(rect) => entry.push(rect),
-            Shape::Polygon(points) => {
-                let region = Region::from_polygon(&Polygon::new(points)).map_err(|error| {
-                    InputError(format!(
-                        "{}: {name}: a polygon on {layer} cannot be read: {error}",
-                        path.display()
-                    ))
-                })?;
-                entry.extend(region.rects());
-            }
-        }
-    }
-    Ok(rects
-        .into_iter()
-        .map(|(layer, rects)| (layer, Region::from_rects(rects)))
-        .collect())
+    layer_regions(name, &shapes)
+        .map_err(|InputError(reason)| InputError(format!("{}: {reason}", path.display())))
 }
 
 fn check_reach(
