@@ -70,6 +70,9 @@ abut_threads=$(sed -n 's/.* on \([0-9]*\) threads.*/\1/p' "$work/stderr")
 side_seams=$(sed -n 's/.* in \([0-9]*\) seams side by side.*/\1/p' "$work/stderr")
 side_seconds=$(sed -n 's/.*side by side, [0-9]* distinct pairs of edges in \([0-9.]*\) s/\1/p' "$work/stderr")
 stackings=$(sed -n 's/.* and \([0-9]*\) stackings.*/\1/p' "$work/stderr")
+for figure in abut_threads side_seams side_seconds stackings; do
+    [ -n "${!figure}" ] || { echo "hd-report: no $figure in abut's summary:"; cat "$work/stderr"; exit 1; }
+done
 
 # Rows of every 20th cell and the tap, for wells
 {
@@ -97,6 +100,8 @@ echo "hd-report: the kit's KLayout deck on the seams that abut reports"
 deck_ms=$(sed -n 's/^time per seam after start-up .* ms wall, \([0-9.]*\) ms processor$/\1/p' "$work/deck/deck_seams.txt")
 [ -n "$deck_ms" ] || { echo "hd-report: no rate in the deck's summary"; exit 1; }
 icsieve_ms=$(awk -v s="$side_seconds" -v j="$abut_threads" -v n="$side_seams" 'BEGIN { printf "%.4f", 1000 * s * j / n }')
+awk -v own="$icsieve_ms" 'BEGIN { exit !(own > 0) }' ||
+    { echo "hd-report: abut's time per seam came out as $icsieve_ms ms"; exit 1; }
 ratio=$(awk -v deck="$deck_ms" -v own="$icsieve_ms" 'BEGIN { printf "%.0f", deck / own }')
 {
     echo
