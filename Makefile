@@ -60,9 +60,9 @@ LVS_CELLS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' cells/library.toml)
 netgen-lvs: views
 	bash tests/lvs/compare.sh $(LVS_CELLS)
 
-# icsieve on the built library. The tap's schematic ties its wells through the ntap1 and ptap1
-# elements that sign-off's lvs reads as wires, and no sky130 extraction names them, so models
-# reads the schematics of the other cells.
+# icsieve on the built library. The tap's schematic ties its wells through ntap1 and ptap1, which
+# no sky130 extraction names, so models reads the other schematics. The row icsieve:models:icsv_tap
+# of signoff/pending says why the tap keeps them.
 SCHEMATICS := $(filter-out cells/icsv_tap.cdl,$(wildcard cells/*.cdl))
 
 sieve: views $(ICSIEVE)

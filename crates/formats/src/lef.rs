@@ -10,6 +10,7 @@ use lef21::{
     LefPinUse, LefPoint, LefPort, LefShape, LefSiteClass, LefSymmetry, LefUnits,
 };
 
+use crate::lef_pass_over::pass_over;
 use crate::FormatError;
 
 /// One cell abstract, in nanometres.
@@ -28,6 +29,8 @@ pub struct LefMacro {
     pub pins: Vec<LefPin>,
     /// Obstruction rectangles with their layer names.
     pub obstructions: Vec<(String, Rect)>,
+    /// Obstruction POLYGON outlines with their layer names, in file order and not closed.
+    pub obstruction_polygons: Vec<(String, Vec<Point>)>,
 }
 
 /// One macro pin with all its port rectangles.
@@ -42,6 +45,8 @@ pub struct LefPin {
     pub shape: Option<String>,
     /// Port rectangles with their layer names, all written in one PORT.
     pub ports: Vec<(String, Rect)>,
+    /// Port POLYGON outlines with their layer names, in file order and not closed.
+    pub port_polygons: Vec<(String, Vec<Point>)>,
 }
 
 /// One placement site, in nanometres.
@@ -77,14 +82,26 @@ pub fn lef_text(macros: &[LefMacro], sites: &[LefSite]) -> Result<String, Format
 
 /// Reads the macros and sites of a LEF file through lef21's parser.
 ///
-/// Port and obstruction POLYGON, PATH and VIA statements are errors, as is a macro without SIZE
-/// and any coordinate that is not a whole nanometre. A syntax error carries the line where lef21
-/// stopped, which is the line of the token after a missing value.
+/// The library statements of `PASSED_OVER` and the UNITS lines of `PASSED_OVER_UNITS` are
+/// passed over. Port and obstruction PATH, VIA and ITERATE statements are errors, as is a macro
+/// without SIZE and any coordinate that is not a whole nanometre. A syntax error carries the line
+/// where lef21 stopped, which is the line of the token after a missing value.
 pub fn read_lef(path: &Path) -> Result<LefLibrary, FormatError> {
+    let text = std::fs::read_to_string(path).map_err(|error| FormatError::io(path, error))?;
+    let kept = pass_over(&text).map_err(|error| FormatError::Lef {
+        path: path.to_path_buf(),
+        line: Some(error.line),
+        message: error.message,
+    })?;
+
+    // Parse a copy, because lef21 0.2.0 reads only from a file
+    let copy = ScratchFile::write(&kept).map_err(|error| FormatError::io(path, error))?;
+    let owned = copy.path.clone();
+
     // Catch lef21's panics. lef21 0.2.0 uses character counts as byte offsets,
     // so non-ASCII text makes it panic.
-    let owned = path.to_path_buf();
     let parsed = std::panic::catch_unwind(move || lef21::LefLibrary::open(owned));
+    drop(copy);
     let library = match parsed {
         Ok(Ok(library)) => library,
         Ok(Err(error)) => return Err(describe_error(path, error)),
@@ -102,6 +119,36 @@ pub fn read_lef(path: &Path) -> Result<LefLibrary, FormatError> {
         line: None,
         message,
     })
+}
+
+/// A uniquely named file in the temporary folder, removed when dropped.
+struct ScratchFile {
+    path: PathBuf,
+}
+
+impl ScratchFile {
+    fn write(text: &str) -> std::io::Result<ScratchFile> {
+        use std::io::Write;
+        use std::sync::atomic::{AtomicUsize, Ordering};
+
+        static COUNT: AtomicUsize = AtomicUsize::new(0);
+        let number = COUNT.fetch_add(1, Ordering::Relaxed);
+        let path =
+            std::env::temp_dir().join(format!("formats-lef-{}-{number}.lef", std::process::id()));
+        let mut file = std::fs::File::options()
+            .write(true)
+            .create_new(true)
+            .open(&path)?;
+        let copy = ScratchFile { path };
+        file.write_all(text.as_bytes())?;
+        Ok(copy)
+    }
+}
+
+impl Drop for ScratchFile {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_file(&self.path);
+    }
 }
 
 fn render(macros: &[LefMacro], sites: &[LefSite]) -> Result<String, String> {
@@ -164,7 +211,7 @@ fn encode_macro(cell: &LefMacro) -> Result<lef21::LefMacro, String> {
     for pin in &cell.pins {
         encoded.pins.push(encode_pin(pin).map_err(context)?);
     }
-    encoded.obs = layer_groups(&cell.obstructions).map_err(context)?;
+    encoded.obs = layer_groups(&cell.obstructions, &cell.obstruction_polygons).map_err(context)?;
     Ok(encoded)
 }
 
@@ -218,24 +265,35 @@ fn encode_pin(pin: &LefPin) -> Result<lef21::LefPin, String> {
                 .ok_or_else(|| context(format!("shape {shape:?} is not a LEF pin shape")))?,
         );
     }
-    if !pin.ports.is_empty() {
+    if !pin.ports.is_empty() || !pin.port_polygons.is_empty() {
         encoded.ports.push(LefPort {
             class: None,
-            layers: layer_groups(&pin.ports).map_err(context)?,
+            layers: layer_groups(&pin.ports, &pin.port_polygons).map_err(context)?,
         });
     }
     Ok(encoded)
 }
 
-/// Groups rectangles under one LAYER statement per run of equal layer names.
-fn layer_groups(rects: &[(String, Rect)]) -> Result<Vec<LefLayerGeometries>, String> {
-    let mut groups: Vec<LefLayerGeometries> = Vec::new();
-    for (layer, rect) in rects {
-        check_name("layer", layer)?;
-        let shape = LefGeometry::Shape(LefShape::Rect(
+/// Groups rectangles, then polygons, under one LAYER statement per run of equal layer names.
+fn layer_groups(
+    rects: &[(String, Rect)],
+    polygons: &[(String, Vec<Point>)],
+) -> Result<Vec<LefLayerGeometries>, String> {
+    let rect_shapes = rects.iter().map(|(layer, rect)| {
+        let shape = LefShape::Rect(
             lef_point(Point::new(rect.left, rect.bottom)),
             lef_point(Point::new(rect.right, rect.top)),
-        ));
+        );
+        (layer, shape)
+    });
+    let polygon_shapes = polygons.iter().map(|(layer, points)| {
+        let shape = LefShape::Polygon(points.iter().copied().map(lef_point).collect());
+        (layer, shape)
+    });
+    let mut groups: Vec<LefLayerGeometries> = Vec::new();
+    for (layer, shape) in rect_shapes.chain(polygon_shapes) {
+        check_name("layer", layer)?;
+        let shape = LefGeometry::Shape(shape);
         match groups.last_mut() {
             Some(group) if group.layer_name == *layer => group.geometries.push(shape),
             _ => groups.push(LefLayerGeometries {
@@ -500,10 +558,12 @@ fn convert_macro(cell: &lef21::LefMacro) -> Result<LefMacro, String> {
     let mut pins = Vec::with_capacity(cell.pins.len());
     for pin in &cell.pins {
         let mut ports = Vec::new();
+        let mut port_polygons = Vec::new();
         for port in &pin.ports {
-            let rects = layer_rects(&port.layers)
+            let (rects, polygons) = layer_shapes(&port.layers)
                 .map_err(|message| format!("pin {}: {}", pin.name, message))?;
             ports.extend(rects);
+            port_polygons.extend(polygons);
         }
         pins.push(LefPin {
             name: pin.name.clone(),
@@ -515,8 +575,11 @@ fn convert_macro(cell: &lef21::LefMacro) -> Result<LefMacro, String> {
             usage: pin.use_.map(|usage| usage.to_string()).unwrap_or_default(),
             shape: pin.shape.map(|shape| shape.to_string()),
             ports,
+            port_polygons,
         });
     }
+    let (obstructions, obstruction_polygons) =
+        layer_shapes(&cell.obs).map_err(|message| format!("OBS: {message}"))?;
     Ok(LefMacro {
         name: cell.name.clone(),
         class: cell.class.as_ref().map(class_text).unwrap_or_default(),
@@ -525,12 +588,17 @@ fn convert_macro(cell: &lef21::LefMacro) -> Result<LefMacro, String> {
         site: cell.site.clone().unwrap_or_default(),
         symmetry: symmetry_text(&cell.symmetry),
         pins,
-        obstructions: layer_rects(&cell.obs).map_err(|message| format!("OBS: {message}"))?,
+        obstructions,
+        obstruction_polygons,
     })
 }
 
-fn layer_rects(groups: &[LefLayerGeometries]) -> Result<Vec<(String, Rect)>, String> {
+/// Rectangles and polygon outlines of each layer group.
+type LayerShapes = (Vec<(String, Rect)>, Vec<(String, Vec<Point>)>);
+
+fn layer_shapes(groups: &[LefLayerGeometries]) -> Result<LayerShapes, String> {
     let mut rects = Vec::new();
+    let mut polygons = Vec::new();
     for group in groups {
         if let Some(via) = group.vias.first() {
             return Err(format!(
@@ -541,11 +609,10 @@ fn layer_rects(groups: &[LefLayerGeometries]) -> Result<Vec<(String, Rect)>, Str
         for geometry in &group.geometries {
             let (first, second) = match geometry {
                 LefGeometry::Shape(LefShape::Rect(first, second)) => (first, second),
-                LefGeometry::Shape(LefShape::Polygon(_)) => {
-                    return Err(format!(
-                        "POLYGON on layer {} is not supported",
-                        group.layer_name
-                    ))
+                LefGeometry::Shape(LefShape::Polygon(points)) => {
+                    let outline = points.iter().map(point_nm).collect::<Result<_, _>>()?;
+                    polygons.push((group.layer_name.clone(), outline));
+                    continue;
                 }
                 LefGeometry::Shape(LefShape::Path(_)) => {
                     return Err(format!(
@@ -567,5 +634,5 @@ fn layer_rects(groups: &[LefLayerGeometries]) -> Result<Vec<(String, Rect)>, Str
             ));
         }
     }
-    Ok(rects)
+    Ok((rects, polygons))
 }

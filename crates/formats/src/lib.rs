@@ -4,6 +4,7 @@ mod error;
 mod gds;
 mod layout;
 mod lef;
+mod lef_pass_over;
 
 pub use error::FormatError;
 pub use gds::{
@@ -12,3 +13,4 @@ pub use gds::{
 };
 pub use layout::{Cell, GdsLayer, Label, Shape};
 pub use lef::{lef_text, read_lef, write_lef, LefLibrary, LefMacro, LefPin, LefSite};
+pub use lef_pass_over::{PASSED_OVER, PASSED_OVER_UNITS};

@@ -19,6 +19,7 @@ fn pin(name: &str, direction: &str, usage: &str, ports: &[(&str, Rect)]) -> LefP
             .iter()
             .map(|(layer, rect)| (layer.to_string(), *rect))
             .collect(),
+        port_polygons: Vec::new(),
     }
 }
 
@@ -67,6 +68,7 @@ fn sample_macro() -> LefMacro {
             ground,
         ],
         obstructions: vec![("li1".to_string(), Rect::new(665, -5, 835, 1080))],
+        obstruction_polygons: Vec::new(),
     }
 }
 

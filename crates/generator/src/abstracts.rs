@@ -47,6 +47,7 @@ pub fn abstract_of(
             usage: usage.to_string(),
             shape: shape.map(str::to_string),
             ports: shapes,
+            port_polygons: Vec::new(),
         });
     }
 
@@ -68,5 +69,6 @@ pub fn abstract_of(
         symmetry: "X Y".to_string(),
         pins,
         obstructions,
+        obstruction_polygons: Vec::new(),
     })
 }

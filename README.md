@@ -12,9 +12,27 @@ uses the same geometry code. Every icsv cell is rebuilt from source and signed o
 So far the project holds the foundation, the five central cells of the first release (icsv_inv_1, icsv_nand2_1,
 icsv_aoi21_1, icsv_conb_1 and icsv_tap) and icsv_buf_2, which the routed block needs, with their Liberty at tt and
 ss and their Verilog from `icsv-char`, and an adder and comparator block that OpenROAD places and routes with every
-row cell. Three icsieve commands are written, `names`, `grid` and `models`, and they run on icsv in `make check`
-and on sky130_fd_sc_hd in `make hd-report`. `signoff/pending` lists every cell, command, view and fault that is
-still to come.
+row cell. Five icsieve commands are written, `names`, `grid`, `models`, `abut` and `wells`, and they run on icsv in
+`make check` and on sky130_fd_sc_hd in `make hd-report`. `lefgds` and `access` are still to come. `signoff/pending`
+lists every cell, command, view and fault that is still to come.
+
+You run icsieve on the files as the kit and your library ship them. This checks every seam of sky130_fd_sc_hd,
+with the site taken from the kit's own tech LEF:
+
+```
+hd=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd
+target/release/icsieve abut $hd/gds/sky130_fd_sc_hd.gds --cells $hd/lef/sky130_fd_sc_hd.lef \
+    --site unithd --site-lef $hd/techlef/sky130_fd_sc_hd__nom.tlef --tap sky130_fd_sc_hd__tapvpwrvgnd_1
+```
+
+This checks the model of every device in icsv's schematics:
+
+```
+target/release/icsieve models cells/*.cdl
+```
+
+It finds nothing in the logic cells and reports the two well ties of icsv_tap, `ntap1` and `ptap1`, which no
+extraction names. The section on icsv says why the tap keeps them.
 
 ## Getting started
 
@@ -101,6 +119,41 @@ icsv_conb_1 XMN cells/icsv_conb_1.cdl:6: extracted model: sky130_fd_pr__nfet_01v
 that `cells/library.toml` lists, or that another list names with `--cells` (a library TOML file, or a LEF file whose
 MACROs are the list). `abut` given a file takes each listed cell from the file's structure of that name.
 `names --cells LIST` requires every listed cell to be a structure of the file.
+
+### How LEF files are read
+
+icsieve reads LEF through lef21 0.2.0, which refuses several library statements that the kit's tech LEFs and
+the flow's merged LEFs hold. The reader in `crates/formats` therefore blanks the statements below before lef21
+parses the file, and keeps every line break, so that an error still names the file's own line. They are passed
+over by name, and only between macros, never inside a MACRO or SITE.
+
+| statement | form that is passed over |
+|---|---|
+| NAMESCASESENSITIVE | `NAMESCASESENSITIVE ON ;` or `OFF`, obsolete after LEF 5.4 |
+| USEMINSPACING | `USEMINSPACING OBS OFF ;`, with `OBS` or `PIN` and `ON` or `OFF` |
+| CLEARANCEMEASURE | `CLEARANCEMEASURE EUCLIDEAN ;` or `MAXXY` |
+| MANUFACTURINGGRID | `MANUFACTURINGGRID 0.005 ;`, since icsieve takes the grid from the tech file |
+| PROPERTYDEFINITIONS | everything up to `END PROPERTYDEFINITIONS` |
+| LAYER, VIA, VIARULE | everything up to `END` and the statement's name, quoted text included |
+| UNITS lines | `TIME NANOSECONDS`, `CAPACITANCE PICOFARADS`, `RESISTANCE OHMS`, `POWER MILLIWATTS`, `CURRENT MILLIAMPS`, `VOLTAGE VOLTS` and `FREQUENCY MEGAHERTZ`, each with a number, leaving `DATABASE MICRONS` to lef21 |
+
+A passed-over statement in any other form, or a block without its `END`, is refused with its file and line.
+Nothing inside a passed-over block is read, so its contents are not checked. Any other library statement that
+lef21 does not read, such as NONDEFAULTRULE, SPACING, MAXVIASTACK or BEGINEXT, is refused with its file and line
+as before. A POLYGON in a port or an obstruction is kept as its outline, which may have 45 degree edges, as the
+kit's I/O and primitive cells have.
+
+The formats test `every_lef_of_the_kit_and_the_platforms_is_read` reads each LEF under the kit's
+`libs.ref/*/lef` and `libs.ref/*/techlef` and under the flow's `platforms/sky130hd/lef` and
+`platforms/sky130hs/lef`, 20 files in all, and none is refused. These limits of lef21 0.2.0 remain:
+
+- PATH, VIA and ITERATE in a port or an obstruction are refused. None of the 20 files holds one.
+- In a macro, only CLASS, SITE, FOREIGN without an orientation, ORIGIN, SIZE, PIN, OBS and SYMMETRY are read.
+  PROPERTY, DENSITY, EEQ and FIXEDMASK are refused, and so are a pin's PROPERTY, MUSTJOIN, NETEXPR, TAPERRULE and
+  supply sensitivity statements.
+- A file of a LEF version above 5.8 is refused.
+- Text with a character outside ASCII is refused, because lef21 stops on it.
+- A missing value is reported at the line of the token after it (see Known misses).
 
 ### How abut places cells
 
@@ -203,14 +256,22 @@ target/release/icsieve wells build/rows.gds
 261a86d, `abut` checked the six cells in 144 seams side by side and 780 stackings and found nothing, and `wells`
 found every diffusion of the 144 rows, and of the block, within reach.
 
-`models` reads every cell's schematic except the tap's. The tap's schematic ties its wells through the `ntap1` and
-`ptap1` elements that sign-off's lvs reads as wires. No sky130 extraction names them, so `models` reports both.
+`models` reads every cell's schematic except the tap's. The tap's schematic ties its wells through `ntap1` and
+`ptap1` elements, which sign-off's lvs reads as wires. No sky130 extraction names them, so `models` reports both,
+and the row `icsieve:models:icsv_tap` of `signoff/pending` records that the tap is left out.
+
+The kit's own tap, sky130_fd_sc_hd__tapvpwrvgnd_1, is a subcircuit with no device. The same was tried for icsv_tap,
+with its four ports and no element, in `signoff run signoff/icsv.toml --only lvs,lef,routed,spec` on commit
+9a3b59e. lvs ("0 devices and 4 ports match"), lef and routed passed. The spec check failed both rows of the tap's
+bench, because it no longer takes `cells/icsv_tap.rc.spice` as the tap's extraction: "2 nets in the layout, 4 in
+the schematic". A schematic of VGND and VPWR alone, as the kit's tap has, was not tried, because the bench needs
+VPB and VNB as ports to measure the ties. The tap therefore keeps its ties.
 
 ### On sky130_fd_sc_hd
 
 `make hd-report` runs the five commands on the kit's merged GDS, CDL, SPICE and LEF and writes
 `doc/hd_findings.txt`, which CI prints and which does not gate it. A command that cannot run fails the report.
-`abut` runs with site unithd, whose SITE statement the script copies out of the kit's tech LEF, and with
+`abut` runs with site unithd from the kit's tech LEF, `sky130_fd_sc_hd__nom.tlef`, as it ships, and with
 sky130_fd_sc_hd__tapvpwrvgnd_1 as the tap. `wells` runs on the 1,936 rows that `abut --write` lays for 22 cells,
 every 20th cell of the LEF and the tap, since rows of all 430 cells would fill a GDS file of some 250 MB. The table
 gives the findings of `make hd-report` on commit 5a71af7 for the first three commands and on commit d4baaa3 for
