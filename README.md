@@ -275,7 +275,8 @@ VPB and VNB as ports to measure the ties. The tap therefore keeps its ties.
 sky130_fd_sc_hd__tapvpwrvgnd_1 as the tap. `wells` runs on the 1,936 rows that `abut --write` lays for 22 cells,
 every 20th cell of the LEF and the tap, since rows of all 430 cells would fill a GDS file of some 250 MB. The table
 gives the findings of `make hd-report` on commit 5a71af7 for the first three commands and on commit d4baaa3 for
-`abut` and `wells`.
+`abut` and `wells`. Until commit dc5e93d the script copied unithd's SITE statement out of the tech LEF into a file
+of its own. `make hd-report` on commit dc5e93d, given the tech LEF as it ships, gave the same findings line for line.
 
 | command | subjects | findings |
 |---|---|---|
@@ -857,9 +858,14 @@ The whole run now takes about 20 minutes on 2 cores, inside the 60 minutes that 
 |---|---|
 | `second_calculation`, input capacitance | The second calculation compares each pin's capacitance, and its rise and fall capacitance are nearly equal, so it cannot tell them apart if they are swapped. |
 | `formats` LEF test of a missing number | lef21 0.2.0 names the line of the token after the missing number, so the error points one line late. The test stands, marked ignored, until the reader can name the right line. |
+| sign-off's lvs on a tap with no device | In the trial that the section on icsv describes, lvs passed a schematic of icsv_tap whose four ports meet nothing ("0 devices and 4 ports match"), although Magic extracts the tap as two nets, VPB with VPWR and VNB with VGND. A schematic that leaves out a tie passes lvs there. `signoff` cannot be changed here, and the tap's schematic keeps both ties. |
 
 ## Packages
 
-gds21 and lef21 0.2.0 are the versions that the package registry serves and that build here. lef21 0.2.0 writes a few lines
-that OpenROAD's reader and its own reader refuse (the SITE and MACRO opening lines and a site's CLASS line), so
-`crates/formats` writes through lef21 and then rewrites exactly those lines.
+gds21 and lef21 0.2.0 are the versions that the package registry serves and that build here. The registry also
+serves lef21 3.0.0-pre.2, a pre-release whose reader takes the UNITS lines but still refuses MANUFACTURINGGRID,
+USEMINSPACING, CLEARANCEMEASURE, PROPERTYDEFINITIONS, LAYER, VIA, VIARULE and, after LEF 5.4, NAMESCASESENSITIVE.
+The project therefore stays on 0.2.0 and passes those statements over itself (see "How LEF files are read").
+
+lef21 0.2.0 writes a few lines that OpenROAD's reader and its own reader refuse (the SITE and MACRO opening lines
+and a site's CLASS line), so `crates/formats` writes through lef21 and then rewrites exactly those lines.
