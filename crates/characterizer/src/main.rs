@@ -6,50 +6,34 @@ use characterizer::liberty;
 use characterizer::run::{self, Job};
 use characterizer::tables;
 use characterizer::verilog;
+use clap::builder::RangedU64ValueParser;
+use clap::{ArgAction, Parser};
 use std::env;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-const USAGE: &str = "usage: icsv-char [--out build] [--jobs N] [--cells icsv_inv_1,...]";
-
+/// Characterises the icsv cells at every corner and writes their Liberty and Verilog.
+///
+/// The corners are those of signoff/icsv.limits.toml. Each cell is simulated with ngspice on
+/// OUT/extracted/NAME.spice, in its own folder under OUT/char. The libraries go to OUT/lib and
+/// the Verilog to OUT/verilog. Run it from the project folder, as it reads cells/library.toml,
+/// cells/characterise.toml, template/icsv.toml and signoff/icsv.limits.toml from there. The exit
+/// status is 0 when every view was written, 1 when a run or a view failed, and 2 when an input is
+/// missing or wrong.
+#[derive(Parser)]
+#[command(name = "icsv-char", version)]
 struct Options {
+    /// Folder that holds the extracted netlists and receives the views.
+    #[arg(long, default_value = "build")]
     out: PathBuf,
-    jobs: usize,
+    /// Simulations that run at once [default: the number of cores]
+    #[arg(long, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
+    jobs: Option<usize>,
+    /// Cells to characterise, separated by commas [default: every cell of cells/library.toml]
+    #[arg(long, value_delimiter = ',', action = ArgAction::Set, value_name = "CELL,...")]
     cells: Option<Vec<String>>,
-}
-
-fn options() -> Result<Options, String> {
-    let mut options = Options {
-        out: PathBuf::from("build"),
-        jobs: std::thread::available_parallelism()
-            .map(|count| count.get())
-            .unwrap_or(1),
-        cells: None,
-    };
-    let mut arguments = env::args().skip(1);
-    while let Some(argument) = arguments.next() {
-        let mut value = || {
-            arguments
-                .next()
-                .ok_or_else(|| format!("{argument} needs a value\n{USAGE}"))
-        };
-        match argument.as_str() {
-            "--out" => options.out = PathBuf::from(value()?),
-            "--jobs" => {
-                options.jobs = value()?
-                    .parse()
-                    .map_err(|_| format!("--jobs needs a count\n{USAGE}"))?
-            }
-            "--cells" => options.cells = Some(value()?.split(',').map(str::to_string).collect()),
-            _ => return Err(format!("unknown argument {argument}\n{USAGE}")),
-        }
-    }
-    if options.jobs == 0 {
-        return Err("--jobs must be at least 1".to_string());
-    }
-    Ok(options)
 }
 
 fn models() -> Result<PathBuf, String> {
@@ -147,13 +131,10 @@ fn jobs(options: &Options) -> Result<Vec<Job>, String> {
 
 fn main() -> ExitCode {
     let started = Instant::now();
-    let options = match options() {
-        Ok(options) => options,
-        Err(message) => {
-            eprintln!("icsv-char: {message}");
-            return ExitCode::from(2);
-        }
-    };
+    let options = Options::parse();
+    let workers = options
+        .jobs
+        .unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |count| count.get()));
     let jobs = match jobs(&options) {
         Ok(jobs) => jobs,
         Err(message) => {
@@ -167,9 +148,9 @@ fn main() -> ExitCode {
         .specify;
 
     // Simulate every cell at every corner
-    eprintln!("icsv-char: {} runs on {} workers", jobs.len(), options.jobs);
+    eprintln!("icsv-char: {} runs on {workers} workers", jobs.len());
     let order: Vec<String> = jobs.iter().map(|job| job.cell.name.clone()).collect();
-    let results = run::run_all(Path::new("ngspice"), jobs, options.jobs);
+    let results = run::run_all(Path::new("ngspice"), jobs, workers);
     let mut failed = false;
     for (job, result) in &results {
         if let Err(message) = result {

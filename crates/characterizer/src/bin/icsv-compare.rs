@@ -2,19 +2,15 @@
 
 use characterizer::lookup::{arcs, check_units, find_cell, Arc, Outside};
 use characterizer::reader::{parse_library, Group};
-use std::env;
+use clap::Parser;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-const USAGE: &str = "usage: icsv-compare --icsv ICSV.lib --kit KIT.lib --transition NS --load PF \
---pair ICSV_CELL=KIT_CELL [--pair ...]";
-
 fn main() -> ExitCode {
-    let arguments: Vec<String> = env::args().skip(1).collect();
-    match run(&arguments) {
+    match run(&Options::parse()) {
         Ok(report) => {
             print!("{report}");
             ExitCode::SUCCESS
@@ -26,8 +22,7 @@ fn main() -> ExitCode {
     }
 }
 
-fn run(arguments: &[String]) -> Result<String, String> {
-    let options = options(arguments)?;
+fn run(options: &Options) -> Result<String, String> {
     let icsv = load("icsv", &options.icsv)?;
     let kit = load("kit", &options.kit)?;
     let report = compare(&icsv, &kit, &options.point, &options.pairs)?;
@@ -37,75 +32,48 @@ fn run(arguments: &[String]) -> Result<String, String> {
 
 // Command line
 
+/// Compares the delays of icsv cells with those of kit cells at one transition and load.
+///
+/// Each delay is interpolated bilinearly in its cell_rise or cell_fall table, and the comparison
+/// is printed as a Markdown table on standard output. The exit status is 0 when the table was
+/// printed and 2 on any error.
+#[derive(Parser)]
+#[command(name = "icsv-compare", version)]
 struct Options {
+    /// Liberty file of the icsv cells.
+    #[arg(long, value_name = "ICSV.lib")]
     icsv: PathBuf,
+    /// Liberty file of the kit's cells.
+    #[arg(long, value_name = "KIT.lib")]
     kit: PathBuf,
+    #[command(flatten)]
     point: Point,
+    /// An icsv cell and the kit cell that it is compared with. Give one or more.
+    #[arg(long = "pair", required = true, value_name = "ICSV_CELL=KIT_CELL", value_parser = pair)]
     pairs: Vec<Pair>,
 }
 
 /// Input transition in ns and output load in pF.
+#[derive(clap::Args)]
 struct Point {
+    /// Input transition in ns, a finite number above zero.
+    #[arg(long, value_name = "NS", allow_negative_numbers = true, value_parser = quantity)]
     transition: f64,
+    /// Output load in pF, a finite number above zero.
+    #[arg(long, value_name = "PF", allow_negative_numbers = true, value_parser = quantity)]
     load: f64,
 }
 
+#[derive(Clone)]
 struct Pair {
     icsv: String,
     kit: String,
 }
 
-fn options(arguments: &[String]) -> Result<Options, String> {
-    let mut icsv = None;
-    let mut kit = None;
-    let mut transition = None;
-    let mut load = None;
-    let mut pairs = Vec::new();
-
-    let mut iterator = arguments.iter();
-    while let Some(argument) = iterator.next() {
-        if !["--icsv", "--kit", "--transition", "--load", "--pair"].contains(&argument.as_str()) {
-            return Err(format!("unknown argument {argument}\n{USAGE}"));
-        }
-        let value = iterator
-            .next()
-            .ok_or_else(|| format!("{argument} needs a value\n{USAGE}"))?;
-        match argument.as_str() {
-            "--icsv" => set_once(&mut icsv, PathBuf::from(value), argument)?,
-            "--kit" => set_once(&mut kit, PathBuf::from(value), argument)?,
-            "--transition" => set_once(&mut transition, quantity(argument, value)?, argument)?,
-            "--load" => set_once(&mut load, quantity(argument, value)?, argument)?,
-            _ => pairs.push(pair(value)?),
-        }
-    }
-
-    let required = |name: &str| format!("{name} is required\n{USAGE}");
-    if pairs.is_empty() {
-        return Err(required("--pair"));
-    }
-    Ok(Options {
-        icsv: icsv.ok_or_else(|| required("--icsv"))?,
-        kit: kit.ok_or_else(|| required("--kit"))?,
-        point: Point {
-            transition: transition.ok_or_else(|| required("--transition"))?,
-            load: load.ok_or_else(|| required("--load"))?,
-        },
-        pairs,
-    })
-}
-
-fn set_once<T>(slot: &mut Option<T>, value: T, argument: &str) -> Result<(), String> {
-    if slot.is_some() {
-        return Err(format!("{argument} is given twice"));
-    }
-    *slot = Some(value);
-    Ok(())
-}
-
-fn quantity(argument: &str, value: &str) -> Result<f64, String> {
+fn quantity(value: &str) -> Result<f64, String> {
     match value.parse::<f64>() {
         Ok(number) if number.is_finite() && number > 0.0 => Ok(number),
-        _ => Err(format!("{argument} needs a positive number, not {value:?}")),
+        _ => Err("expected a finite number above zero".to_string()),
     }
 }
 
@@ -117,7 +85,7 @@ fn pair(value: &str) -> Result<Pair, String> {
                 kit: kit.to_string(),
             })
         }
-        _ => Err(format!("--pair needs ICSV_CELL=KIT_CELL, not {value:?}")),
+        _ => Err("expected two cell names joined by one =".to_string()),
     }
 }
 
@@ -386,6 +354,7 @@ fn report(icsv: &Group, kit: &Group, point: &Point, rows: &[Row], notes: &Notes)
 mod tests {
     use super::*;
     use characterizer::lookup::Grid;
+    use clap::error::ErrorKind;
 
     const HEADER: &str = r#"library (test) {
     time_unit : "1ns";
@@ -740,17 +709,19 @@ mod tests {
         }
     }
 
+    /// Parses a command line as the program does, after its name.
+    fn parse(line: &str) -> Result<Options, clap::Error> {
+        Options::try_parse_from(std::iter::once("icsv-compare").chain(line.split_whitespace()))
+    }
+
     #[test]
     fn parses_options() {
-        let arguments = |text: &str| {
-            text.split_whitespace()
-                .map(String::from)
-                .collect::<Vec<_>>()
-        };
         let base = "--icsv a.lib --kit b.lib --transition 0.05 --load 0.0096";
 
         eprintln!("test: options, a good command line");
-        let options = options(&arguments(&format!("{base} --pair x=y --pair u=v"))).unwrap();
+        let options = parse(&format!("{base} --pair x=y --pair u=v")).unwrap();
+        assert_eq!(options.icsv, PathBuf::from("a.lib"));
+        assert_eq!(options.kit, PathBuf::from("b.lib"));
         assert_eq!(options.point.transition, 0.05);
         assert_eq!(options.point.load, 0.0096);
         assert_eq!(options.pairs.len(), 2);
@@ -764,63 +735,100 @@ mod tests {
 
         eprintln!("test: options, a transition just above zero");
         let tiny = format!("{base} --pair x=y").replace("0.05", "1e-9");
-        assert_eq!(
-            super::options(&arguments(&tiny)).unwrap().point.transition,
-            1e-9
-        );
+        assert_eq!(parse(&tiny).unwrap().point.transition, 1e-9);
 
         let cases = [
-            ("no pair", base.to_string()),
-            ("pair without =", format!("{base} --pair xy")),
-            ("pair with empty kit cell", format!("{base} --pair x=")),
+            (
+                "no pair",
+                base.to_string(),
+                ErrorKind::MissingRequiredArgument,
+            ),
+            (
+                "pair without =",
+                format!("{base} --pair xy"),
+                ErrorKind::ValueValidation,
+            ),
+            (
+                "pair with empty kit cell",
+                format!("{base} --pair x="),
+                ErrorKind::ValueValidation,
+            ),
+            (
+                "pair with empty icsv cell",
+                format!("{base} --pair =y"),
+                ErrorKind::ValueValidation,
+            ),
+            (
+                "pair with two =",
+                format!("{base} --pair x=y=z"),
+                ErrorKind::ValueValidation,
+            ),
             (
                 "zero transition",
                 format!("{base} --pair x=y").replace("0.05", "0"),
+                ErrorKind::ValueValidation,
+            ),
+            (
+                "infinite transition",
+                format!("{base} --pair x=y").replace("0.05", "inf"),
+                ErrorKind::ValueValidation,
             ),
             (
                 "negative load",
                 format!("{base} --pair x=y").replace("0.0096", "-0.0096"),
+                ErrorKind::ValueValidation,
             ),
             (
                 "garbled load",
                 format!("{base} --pair x=y").replace("0.0096", "9.6fF"),
+                ErrorKind::ValueValidation,
             ),
             (
                 "missing kit",
                 format!("{base} --pair x=y").replace("--kit b.lib", ""),
+                ErrorKind::MissingRequiredArgument,
             ),
-            ("repeated icsv", format!("{base} --pair x=y --icsv c.lib")),
-            ("unknown argument", format!("{base} --pair x=y --corner tt")),
-            ("value missing", format!("{base} --pair")),
+            (
+                "missing transition",
+                format!("{base} --pair x=y").replace("--transition 0.05", ""),
+                ErrorKind::MissingRequiredArgument,
+            ),
+            (
+                "repeated icsv",
+                format!("{base} --pair x=y --icsv c.lib"),
+                ErrorKind::ArgumentConflict,
+            ),
+            (
+                "unknown argument",
+                format!("{base} --pair x=y --corner tt"),
+                ErrorKind::UnknownArgument,
+            ),
+            (
+                "value missing",
+                format!("{base} --pair"),
+                ErrorKind::InvalidValue,
+            ),
         ];
-        for (name, line) in cases {
+        for (name, line, kind) in cases {
             eprintln!("test: options must fail, {name}");
-            assert!(
-                super::options(&arguments(&line)).is_err(),
-                "{name} was accepted"
-            );
+            let Err(error) = parse(&line) else {
+                panic!("{name} was accepted");
+            };
+            let message = error.to_string();
+            eprintln!("      {}", message.lines().next().unwrap_or_default());
+            assert_eq!(error.kind(), kind, "{name}: {message}");
         }
     }
 
     #[test]
     fn fails_on_a_missing_file() {
         eprintln!("test: a missing library file fails");
-        let arguments: Vec<String> = [
-            "--icsv",
-            "/nonexistent/nokit.lib",
-            "--kit",
-            "/nonexistent/nokit.lib",
-            "--transition",
-            "0.05",
-            "--load",
-            "0.0096",
-            "--pair",
-            "x=y",
-        ]
-        .iter()
-        .map(|text| text.to_string())
-        .collect();
-        let error = run(&arguments).unwrap_err();
+        let options = parse(
+            "--icsv /nonexistent/nokit.lib --kit /nonexistent/nokit.lib \
+             --transition 0.05 --load 0.0096 --pair x=y",
+        )
+        .unwrap();
+        let error = run(&options).unwrap_err();
         eprintln!("      {error}");
         assert!(error.contains("cannot read icsv library"));
     }

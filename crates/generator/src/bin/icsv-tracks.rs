@@ -1,43 +1,30 @@
 // icsv-tracks command
 
+use clap::Parser;
 use generator::tracks::write_track_files;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: icsv-tracks [--template FILE] --platform MAKE_TRACKS.tcl --out DIR";
-
+/// Writes the routing tracks of the icsv platform, make_tracks.tcl and tracks.info.
+///
+/// The li1 and met1 tracks come from the template and the met2 to met5 tracks from the
+/// platform's make_tracks.tcl. The exit status is 0 when both files were written and 2 on any
+/// error.
+#[derive(Parser)]
+#[command(name = "icsv-tracks", version)]
 struct Options {
+    /// Template TOML file with the li1 and met1 tracks.
+    #[arg(long, default_value = "template/icsv.toml")]
     template: PathBuf,
+    /// The platform's make_tracks.tcl, which gives the met2 to met5 tracks.
+    #[arg(long, value_name = "MAKE_TRACKS.tcl")]
     platform: PathBuf,
+    /// Folder that receives make_tracks.tcl and tracks.info.
+    #[arg(long)]
     out: PathBuf,
 }
 
-fn parse_options() -> Result<Options, String> {
-    let mut template = PathBuf::from("template/icsv.toml");
-    let mut platform = None;
-    let mut out = None;
-    let mut arguments = std::env::args().skip(1);
-    while let Some(flag) = arguments.next() {
-        let value = arguments
-            .next()
-            .map(PathBuf::from)
-            .ok_or_else(|| format!("{flag} needs a value\n{USAGE}"));
-        match flag.as_str() {
-            "--template" => template = value?,
-            "--platform" => platform = Some(value?),
-            "--out" => out = Some(value?),
-            _ => return Err(format!("unknown argument {flag}\n{USAGE}")),
-        }
-    }
-    Ok(Options {
-        template,
-        platform: platform.ok_or_else(|| format!("--platform is required\n{USAGE}"))?,
-        out: out.ok_or_else(|| format!("--out is required\n{USAGE}"))?,
-    })
-}
-
-fn run() -> Result<(), String> {
-    let options = parse_options()?;
+fn run(options: Options) -> Result<(), String> {
     eprintln!(
         "icsv-tracks: reading {} and {}",
         options.template.display(),
@@ -50,7 +37,7 @@ fn run() -> Result<(), String> {
 }
 
 fn main() -> ExitCode {
-    match run() {
+    match run(Options::parse()) {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {
             eprintln!("icsv-tracks: {error}");
