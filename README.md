@@ -45,6 +45,9 @@ make copies     # copy the built LEF, Liberty and Verilog over the committed one
 make hd-report  # run icsieve on sky130_fd_sc_hd into doc/hd_findings.txt
 ```
 
+The programs that `make` builds in `target/release` (`icsv-gen`, `icsv-char`, `icsv-compare`, `icsv-tracks` and
+`icsieve`) print their options with `--help`.
+
 `make` writes these files:
 
 | file | contents |
