@@ -855,6 +855,18 @@ all, from the step times that `.ci/run` printed and the log's last write.
 
 The whole run now takes about 20 minutes on 2 cores, inside the 60 minutes that CI allows.
 
+The LEF reader that passes over the kit's library statements, and the clap options of every program, came next.
+A clean clone of commit a19f198, held to 2 cores with an empty HOME while nothing else ran, took 628 s in all, from
+the step times that `.ci/run` printed and the log's last write.
+
+| step | 2 cores (s) |
+|---|---|
+| install and build, crates fetched into an empty HOME | 158 |
+| `make hd-report` | 37 |
+| `make check` | 433 |
+| sign-off's `faults` check, nine entries, from sign-off's own report | 186 |
+| whole `.ci/run` | 628 |
+
 ## Known misses
 
 | test | what it shows |
