@@ -319,6 +319,38 @@ impl Region {
         polygons
     }
 
+    /// Boundary edges with the region on their left, each as long as the boundary runs straight.
+    pub fn straight_edges(&self) -> Vec<(Point, Point)> {
+        // Collinear edges of one heading, keyed by their line and heading
+        let mut lines: HashMap<(bool, i64, bool), Vec<Span>> = HashMap::new();
+        for (from, to) in self.boundary_edges() {
+            let key = if from.x == to.x {
+                (true, from.x, to.y > from.y)
+            } else {
+                (false, from.y, to.x > from.x)
+            };
+            let span = if from.x == to.x {
+                (from.y.min(to.y), from.y.max(to.y))
+            } else {
+                (from.x.min(to.x), from.x.max(to.x))
+            };
+            lines.entry(key).or_default().push(span);
+        }
+        let mut edges = Vec::new();
+        for ((vertical, level, rising), spans) in lines {
+            for (low, high) in merge_spans(spans) {
+                let (from, to) = if rising { (low, high) } else { (high, low) };
+                edges.push(if vertical {
+                    (Point::new(level, from), Point::new(level, to))
+                } else {
+                    (Point::new(from, level), Point::new(to, level))
+                });
+            }
+        }
+        edges.sort_by_key(|(from, to)| (from.x, from.y, to.x, to.y));
+        edges
+    }
+
     /// Directed boundary edges with the region on their left.
     fn boundary_edges(&self) -> Vec<(Point, Point)> {
         let mut edges = Vec::new();
@@ -365,7 +397,6 @@ fn breakpoints(values: impl Iterator<Item = i64>) -> Vec<i64> {
     values
 }
 
-/// Sorts spans and merges those that overlap or touch, dropping empty ones.
 /// Sorts spans `(low, high)` and joins those that overlap or touch, dropping empty ones.
 pub fn merge_spans(mut spans: Vec<(i64, i64)>) -> Vec<(i64, i64)> {
     spans.retain(|(left, right)| left < right);

@@ -243,3 +243,29 @@ fn random_outlines_refill_their_region() {
         }
     }
 }
+
+#[test]
+fn straight_edges_run_the_whole_side() {
+    // Two rectangles that share a left side give one edge on it
+    let region = Region::from_rects([Rect::new(0, 0, 200, 100), Rect::new(0, 100, 100, 200)]);
+    let edges = region.straight_edges();
+    eprintln!("{edges:?}");
+    let expected = [
+        ((0, 200), (0, 0)),
+        ((100, 100), (100, 200)),
+        ((100, 200), (0, 200)),
+        ((200, 0), (200, 100)),
+        ((200, 100), (100, 100)),
+        ((0, 0), (200, 0)),
+    ];
+    assert_eq!(edges.len(), expected.len());
+    for (from, to) in expected {
+        let edge = (Point::new(from.0, from.1), Point::new(to.0, to.1));
+        assert!(edges.contains(&edge), "{edge:?} in {edges:?}");
+    }
+}
+
+#[test]
+fn straight_edges_of_an_empty_region_are_none() {
+    assert!(Region::new().straight_edges().is_empty());
+}

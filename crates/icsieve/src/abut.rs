@@ -742,6 +742,7 @@ fn stacked(
                         for fault in &faults {
                             let mut fault = fault.clone();
                             fault.along += one.column * site.width;
+                            fault.along_end += one.column * site.width;
                             if mirror {
                                 fault = mirrored_fault(fault);
                             }

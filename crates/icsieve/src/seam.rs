@@ -1,7 +1,7 @@
 // Checks across one seam
 
 use formats::GdsLayer;
-use geometry::{Rect, Region};
+use geometry::{merge_spans, Point, Rect, Region};
 use technology::{KlayoutDeck, MagicTech};
 
 use crate::InputError;
@@ -134,13 +134,107 @@ impl SeamRules {
 pub struct Side {
     pub regions: Vec<Region>,
     narrow: Vec<bool>,
+    edges: Vec<Edges>,
+}
+
+/// The straight edges of one layer of a side, each kind sorted by direction and level.
+#[derive(Clone, Debug, Default, PartialEq, Eq, Hash)]
+struct Edges {
+    /// Edges with the layer toward a greater level.
+    lower: Vec<Line>,
+    /// Edges with the layer toward a smaller level.
+    upper: Vec<Line>,
+}
+
+/// One straight edge of a side's layer.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+struct Line {
+    vertical: bool,
+    /// The x of a vertical edge or the y of a horizontal one.
+    level: i64,
+    low: i64,
+    high: i64,
+    /// 1 where the layer lies toward a greater level, -1 where it lies toward a smaller one.
+    inward: i64,
+}
+
+impl Line {
+    // From an edge that has the region on its left
+    fn from_edge((from, to): (Point, Point)) -> Line {
+        if from.x == to.x {
+            Line {
+                vertical: true,
+                level: from.x,
+                low: from.y.min(to.y),
+                high: from.y.max(to.y),
+                inward: if to.y < from.y { 1 } else { -1 },
+            }
+        } else {
+            Line {
+                vertical: false,
+                level: from.y,
+                low: from.x.min(to.x),
+                high: from.x.max(to.x),
+                inward: if to.x > from.x { 1 } else { -1 },
+            }
+        }
+    }
+
+    fn order(&self) -> (bool, i64, i64) {
+        (self.vertical, self.level, self.low)
+    }
+
+    // A rectangle given across and along the line, in the seam's frame
+    fn rect(&self, across: (i64, i64), along: (i64, i64)) -> Rect {
+        if self.vertical {
+            Rect::new(across.0, along.0, across.1, along.1)
+        } else {
+            Rect::new(along.0, across.0, along.1, across.1)
+        }
+    }
+
+    // The parts of the line that stay an edge once the other side's shapes are merged in
+    fn kept(&self, other: &Region) -> Vec<(i64, i64)> {
+        let outside = self.rect(
+            (self.level - self.inward, self.level),
+            (self.low, self.high),
+        );
+        let covered = merge_spans(
+            other
+                .intersection(&Region::from_rect(outside))
+                .rects()
+                .into_iter()
+                .map(|rect| {
+                    if self.vertical {
+                        (rect.bottom, rect.top)
+                    } else {
+                        (rect.left, rect.right)
+                    }
+                })
+                .collect(),
+        );
+        let mut kept = Vec::new();
+        let mut start = self.low;
+        for (low, high) in covered {
+            if low > start {
+                kept.push((start, low));
+            }
+            start = start.max(high);
+        }
+        if start < self.high {
+            kept.push((start, self.high));
+        }
+        kept
+    }
 }
 
 impl Side {
-    /// Keeps which layers hold a part narrower than their width rule near the seam.
+    /// Keeps which layers hold a part narrower than their width rule near the seam, and the
+    /// straight edges of each layer.
     ///
-    /// Merging two sides never makes a part narrower, so a seam is judged for width only
-    /// where one of its sides has such a part.
+    /// Merging two sides never leaves a part that holds no square of the width rule unless
+    /// one side has such a part, so that test runs only there. A neck between a corner of
+    /// one side and an edge or corner of the other is found from the edges of both.
     pub fn new(rules: &SeamRules, regions: Vec<Region>) -> Side {
         let narrow = rules
             .layers
@@ -154,20 +248,46 @@ impl Side {
                         .is_empty()
             })
             .collect();
-        Side { regions, narrow }
+        Side {
+            edges: edges(&regions),
+            regions,
+            narrow,
+        }
     }
 
     /// The side seen from the other side of the seam: mirrored about x = 0.
     pub fn mirrored(&self) -> Side {
+        let regions: Vec<Region> = self
+            .regions
+            .iter()
+            .map(|region| region.mirrored_x(0))
+            .collect();
         Side {
-            regions: self
-                .regions
-                .iter()
-                .map(|region| region.mirrored_x(0))
-                .collect(),
             narrow: self.narrow.clone(),
+            edges: edges(&regions),
+            regions,
         }
     }
+}
+
+// The straight edges of each layer
+fn edges(regions: &[Region]) -> Vec<Edges> {
+    regions
+        .iter()
+        .map(|region| {
+            let mut edges = Edges::default();
+            for line in region.straight_edges().into_iter().map(Line::from_edge) {
+                if line.inward == 1 {
+                    edges.lower.push(line);
+                } else {
+                    edges.upper.push(line);
+                }
+            }
+            edges.lower.sort_by_key(Line::order);
+            edges.upper.sort_by_key(Line::order);
+            edges
+        })
+        .collect()
 }
 
 // Shapes are cut at the depth, so only parts well inside it are judged; doubled coordinates
@@ -227,6 +347,8 @@ pub struct SeamFault {
     pub fault: Fault,
     pub across: i64,
     pub along: i64,
+    /// Where the fault ends along the seam, at or after `along`.
+    pub along_end: i64,
 }
 
 impl SeamFault {
@@ -289,8 +411,9 @@ impl Group {
 /// Checks the shapes of two sides that meet at x = 0.
 ///
 /// Only faults between the two sides are found: each side is taken as checked on its own.
-/// Faults whose point lies along the seam outside `along` are dropped, so that windows which
-/// overlap report each fault once. Rails are checked only where `rails` gives their lines.
+/// A fault that lies along the seam wholly outside `along` is dropped, and one that starts
+/// before it is placed at its start, so that windows which overlap report each fault in the
+/// window where it lies. Rails are checked only where `rails` gives their lines.
 pub fn check_seam(
     rules: &SeamRules,
     left: &Side,
@@ -309,13 +432,17 @@ pub fn check_seam(
                 let depth = rules.depth(group);
                 width(layer, rule, depth, left_shapes, right_shapes, &mut faults);
             }
+            necks(layer, rule, left, right, along, &mut faults);
             if let (Some(lines), LI1 | MET1) = (rails, layer) {
                 rail_faults(layer, lines, left_shapes, right_shapes, &mut faults);
             }
         }
         Group::Implants => implants(&left.regions, &right.regions, &mut faults),
     }
-    faults.retain(|fault| fault.along >= along.0 && fault.along < along.1);
+    faults.retain(|fault| fault.along < along.1 && fault.along_end >= along.0);
+    for fault in &mut faults {
+        fault.along = fault.along.max(along.0);
+    }
     faults
 }
 
@@ -373,6 +500,7 @@ fn spacing(
                 },
                 across: (between.left + between.right).div_euclid(2),
                 along: between.bottom,
+                along_end: between.top,
             });
         }
     }
@@ -454,7 +582,95 @@ fn width(
             },
             across: part.left.div_euclid(2),
             along: part.bottom.div_euclid(2),
+            along_end: (part.top + 1).div_euclid(2),
         });
+    }
+}
+
+// Where an edge of one side faces an edge of the other across the merged layer, closer than the
+// width rule, measured corner to corner where the two edges do not overlap along their length.
+// Each side is taken as checked on its own, and a layer's width rule is never above its
+// spacing rule, so a pair of edges of one side is left out.
+fn necks(
+    layer: usize,
+    rule: &LayerRule,
+    left: &Side,
+    right: &Side,
+    along: (i64, i64),
+    faults: &mut Vec<SeamFault>,
+) {
+    if left.regions[layer].is_empty() || right.regions[layer].is_empty() {
+        return;
+    }
+    let limit = rule.width as i128 * rule.width as i128;
+    let mut union: Option<Region> = None;
+    for (lower_side, upper_side) in [(left, right), (right, left)] {
+        let uppers = &upper_side.edges[layer].upper;
+        for lower in &lower_side.edges[layer].lower {
+            // Upper edges of the same direction above it, closer than the width rule
+            let first = uppers.partition_point(|upper| {
+                (upper.vertical, upper.level) <= (lower.vertical, lower.level)
+            });
+            for upper in &uppers[first..] {
+                let across = upper.level - lower.level;
+                if upper.vertical != lower.vertical || across >= rule.width {
+                    break;
+                }
+
+                // Along the seam, the pair must reach the part that this check reports
+                let (first_along, last_along) = if lower.vertical {
+                    (lower.low.min(upper.low), lower.high.max(upper.high))
+                } else {
+                    (lower.level, upper.level)
+                };
+                if first_along >= along.1 || last_along < along.0 {
+                    continue;
+                }
+                let apart = gap(lower.low, lower.high, upper.low, upper.high).max(0);
+                let squared = |apart: i64| (across as i128).pow(2) + (apart as i128).pow(2);
+                if squared(apart) >= limit {
+                    continue;
+                }
+
+                // What is left of each edge once the two sides merge
+                for low_part in lower.kept(&upper_side.regions[layer]) {
+                    for high_part in upper.kept(&lower_side.regions[layer]) {
+                        let apart = gap(low_part.0, low_part.1, high_part.0, high_part.1);
+                        let distance = squared(apart.max(0));
+                        if distance >= limit {
+                            continue;
+                        }
+
+                        // Between the closest points the merged layer must run unbroken
+                        let along = if apart < 0 {
+                            (low_part.0.max(high_part.0), low_part.1.min(high_part.1))
+                        } else if low_part.1 <= high_part.0 {
+                            (low_part.1, high_part.0)
+                        } else {
+                            (high_part.1, low_part.0)
+                        };
+                        let between = lower.rect((lower.level, upper.level), along);
+                        let union = union.get_or_insert_with(|| {
+                            left.regions[layer].union(&right.regions[layer])
+                        });
+                        if !filled(union, &between) {
+                            continue;
+                        }
+                        faults.push(SeamFault {
+                            fault: Fault::Width {
+                                layer,
+                                width: (distance as f64).sqrt().floor() as i64,
+                                left_owns: true,
+                                right_owns: true,
+                            },
+                            across: (between.left + between.right).div_euclid(2),
+                            along: between.bottom,
+                            along_end: between.top,
+                        });
+                    }
+                }
+            }
+        }
     }
 }
 
@@ -507,6 +723,7 @@ fn implants(left: &[Region], right: &[Region], faults: &mut Vec<SeamFault>) {
             },
             across: bounds.left,
             along: bounds.bottom,
+            along_end: bounds.top,
         });
     }
 }
@@ -558,6 +775,7 @@ fn rail_faults(
             },
             across: 0,
             along,
+            along_end: along,
         });
     }
 }

@@ -154,6 +154,14 @@ fn only_line(run: &Run) -> String {
     lines[0].to_string()
 }
 
+/// The findings of side-by-side seams, whose subjects join the two cells with `|`.
+fn side_lines(run: &Run) -> Vec<&str> {
+    run.lines()
+        .into_iter()
+        .filter(|line| line.split(' ').next().unwrap_or("").contains('|'))
+        .collect()
+}
+
 #[test]
 fn rules_match_the_numbers_the_kit_prints() {
     let (tech, deck) = kit();
@@ -230,13 +238,14 @@ fn nwell_pulled_back(name: &str, inside: i64) -> Cell {
 
 #[test]
 fn an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails() {
+    // Stacked, the nwell that no longer reaches past the edge leaves necks (see the neck cases)
     let folder = scratch("abut-nwell-edge");
     let run = abut(
         &folder,
         &[nwell_pulled_back("pulled", 0), tap("test_tap")],
         &[],
     );
-    assert_eq!(run.status, 0, "{}", run.stdout);
+    assert!(side_lines(&run).is_empty(), "{}", run.stdout);
 
     let folder = scratch("abut-nwell-inside");
     let run = abut(
@@ -245,8 +254,8 @@ fn an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails() {
         &[],
     );
     assert_eq!(
-        only_line(&run),
-        "pulled|pulled N|FN (1.440, 1.650): nwell.2a: nwell gap 0.010 um across the seam, needs 1.270 um; pulled nwell stops 0.005 um inside its right edge"
+        side_lines(&run),
+        ["pulled|pulled N|FN (1.440, 1.650): nwell.2a: nwell gap 0.010 um across the seam, needs 1.270 um; pulled nwell stops 0.005 um inside its right edge"]
     );
 }
 
@@ -270,8 +279,8 @@ fn the_planted_pull_back_gives_a_gap_of_0_380_um() {
         &[],
     );
     assert_eq!(
-        only_line(&run),
-        "pulled|pulled N|FN (1.440, 1.650): nwell.2a: nwell gap 0.380 um across the seam, needs 1.270 um; pulled nwell stops 0.190 um inside its right edge"
+        side_lines(&run),
+        ["pulled|pulled N|FN (1.440, 1.650): nwell.2a: nwell gap 0.380 um across the seam, needs 1.270 um; pulled nwell stops 0.190 um inside its right edge"]
     );
 }
 
@@ -624,4 +633,156 @@ fn beside_npc_that_reaches_the_edge_the_cell_that_stops_short_is_named() {
     );
     let expected = "reaching|short N|N (1.520, 1.000): npc.2: npc gap 0.160 um across the seam, needs 0.270 um; short npc stops 0.160 um inside its left edge";
     assert!(run.lines().contains(&expected), "{}", run.stdout);
+}
+
+// A cell whose nwell runs from `bottom` to `top`, 0.190 um past both side edges
+fn nwell_from_to(name: &str, bottom: i64, top: i64) -> Cell {
+    let mut cell = railed(name, 3);
+    let layers = layers();
+    cell.shapes.retain(|(layer, _)| *layer != layers.nwell);
+    cell.add_rect(layers.nwell, Rect::new(-BAND, bottom, 3 * SITE + BAND, top));
+    cell
+}
+
+// Runs abut on one cell and checks that each finding names the same gap, in every stacking
+fn stacked_gaps(case: &str, cell: Cell, expected: &str) {
+    let run = abut(&scratch(case), &[cell], &[]);
+    assert_eq!(run.status, 1, "{}", run.stderr);
+    let lines = run.lines();
+
+    // A three-site cell meets itself in 11 stackings across one rail
+    assert_eq!(lines.len(), 11, "{lines:?}");
+    for line in lines {
+        let finding = line.split_once(": ").map_or("", |(_, finding)| finding);
+        assert_eq!(finding, expected, "{line}");
+    }
+}
+
+#[test]
+fn a_top_edge_nwell_pull_back_fails_one_grid_step_past_nwell_2a() {
+    // Stacked on its own flipped copy the gap is twice the pull-back, so nwell.2a allows 0.635 um
+    let clear = HEIGHT - 635;
+    let run = abut(
+        &scratch("abut-top-clear"),
+        &[nwell_from_to("pulled", NWELL_BOTTOM, clear)],
+        &[],
+    );
+    assert_eq!(run.status, 0, "{}", run.stdout);
+
+    stacked_gaps(
+        "abut-top-past",
+        nwell_from_to("pulled", NWELL_BOTTOM, clear + 5),
+        "nwell.2a: nwell gap 1.260 um across the top rail, needs 1.270 um; pulled nwell stops 0.630 um inside its top edge",
+    );
+}
+
+#[test]
+fn a_bottom_edge_nwell_pull_back_fails_one_grid_step_past_nwell_2a() {
+    // A cell of the flipped kind, its nwell along the bottom rail
+    let top = HEIGHT - NWELL_BOTTOM;
+    let run = abut(
+        &scratch("abut-bottom-clear"),
+        &[nwell_from_to("pulled", 635, top)],
+        &[],
+    );
+    assert_eq!(run.status, 0, "{}", run.stdout);
+
+    stacked_gaps(
+        "abut-bottom-past",
+        nwell_from_to("pulled", 630, top),
+        "nwell.2a: nwell gap 1.260 um across the bottom rail, needs 1.270 um; pulled nwell stops 0.630 um inside its bottom edge",
+    );
+}
+
+// A two-site cell whose nwell reaches `past` beyond each side edge and 0.190 um beyond the top
+fn side_reach(past: i64) -> Cell {
+    let mut cell = frame("reach", 2);
+    let layers = layers();
+    cell.shapes.retain(|(layer, _)| *layer != layers.nwell);
+    cell.add_rect(
+        layers.nwell,
+        Rect::new(-past, NWELL_BOTTOM, 2 * SITE + past, HEIGHT + BAND),
+    );
+    cell
+}
+
+#[test]
+fn a_stacked_nwell_neck_is_measured_corner_to_corner_against_nwell_1() {
+    // A site apart, the two nwells overlap by a site and both reaches, and by 0.380 um across
+    // the rail. The neck runs corner to corner: 0.135 um gives 0.750 and 0.380, so 0.8408 um,
+    // and 0.130 um gives 0.740 and 0.380, so 0.8319 um.
+    let run = abut(&scratch("abut-neck-clear"), &[side_reach(135)], &[]);
+    assert_eq!(run.status, 0, "{}", run.stdout);
+
+    let run = abut(&scratch("abut-neck-narrow"), &[side_reach(130)], &[]);
+    assert_eq!(run.status, 1, "{}", run.stderr);
+    let lines = run.lines();
+    for line in &lines {
+        assert!(
+            line.contains(": nwell.1: nwell 0.831 um wide at the top rail, needs 0.840 um; narrowed by reach nwell at its top edge and reach nwell at its top edge"),
+            "{line}"
+        );
+    }
+    // Each flip pair a site to the left; a site to the right is the same stacking mirrored
+    assert_eq!(lines.len(), 4, "{lines:?}");
+    assert!(
+        lines.contains(&"reach/reach N/FS -0.480 (0.000, 3.330): nwell.1: nwell 0.831 um wide at the top rail, needs 0.840 um; narrowed by reach nwell at its top edge and reach nwell at its top edge"),
+        "{lines:?}"
+    );
+}
+
+// Two cells whose li1 meets across the seam at two heights, sharing `shared` nm of edge at each
+fn li_necks(shared: [i64; 2]) -> [Cell; 2] {
+    let li = layers().li;
+    let width = 3 * SITE;
+    let mut left = frame("left", 3);
+    let mut right = frame("right", 3);
+    for (slot, bottom) in [1000, 2000].into_iter().enumerate() {
+        left.add_rect(li, Rect::new(width - 300, bottom, width, bottom + 300));
+        let start = bottom + 300 - shared[slot];
+        right.add_rect(li, Rect::new(0, start, 300, start + 300));
+    }
+    [left, right]
+}
+
+#[test]
+fn li1_that_meets_along_0_005_um_of_edge_is_a_li_1_neck() {
+    let [left, right] = li_necks([5, 300]);
+    let run = abut(&scratch("abut-li-neck"), &[left, right], &[]);
+    let expected = "left|right N|N (1.440, 1.295): li.1: li1 0.005 um wide at the seam, needs 0.170 um; narrowed by left li1 at its right edge and right li1 at its left edge";
+    assert!(run.lines().contains(&expected), "{}", run.stdout);
+    assert!(
+        !run.lines().iter().any(|line| line.contains(": li.3: ")),
+        "{}",
+        run.stdout
+    );
+}
+
+#[test]
+fn the_narrower_of_two_necks_is_reported_in_either_order() {
+    for (number, (shared, place, width)) in [
+        ([5, 10], "(1.440, 1.295)", "0.005"),
+        ([10, 5], "(1.440, 2.295)", "0.005"),
+        ([300, 10], "(1.440, 2.290)", "0.010"),
+    ]
+    .into_iter()
+    .enumerate()
+    {
+        let [left, right] = li_necks(shared);
+        let run = abut(
+            &scratch(&format!("abut-necks-{number}")),
+            &[left, right],
+            &[],
+        );
+        let line = run
+            .lines()
+            .into_iter()
+            .find(|line| line.starts_with("left|right N|N "))
+            .unwrap_or_else(|| panic!("no left|right N|N line in {}", run.stdout))
+            .to_string();
+        assert_eq!(
+            line,
+            format!("left|right N|N {place}: li.1: li1 {width} um wide at the seam, needs 0.170 um; narrowed by left li1 at its right edge and right li1 at its left edge")
+        );
+    }
 }
