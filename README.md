@@ -168,7 +168,16 @@ every whole-site offset at which the two overlap. The tap is one of the cells, s
 
 At each seam `abut` checks the layers below. A spacing is Euclidean, so corners that are too close count, and
 corners that touch with nothing joining them are a fault of zero spacing. A part of the merged layer narrower
-than the width rule is a fault. Each seam reports the worst fault of each rule.
+than the width rule is a fault. So is a neck, where an edge of one cell faces an edge of the other across the
+merged layer closer than the width rule. A neck is measured corner to corner where the two edges do not overlap,
+as the kit's deck measures width. li1 of two cells that meets along 5 nm of edge is therefore a li.1 finding of
+0.005 µm. Each seam reports the worst fault of each rule.
+
+The test `platform_cell` takes sky130_fd_sc_hs__o21ai_1 from the flow's sky130hs platform and moves its nwell's
+left edge in by 0.085 µm. Stacked N over S at x = -1.920 µm, the two nwells then overlap by 0.690 µm along the
+top rail and by 0.380 µm across it, and `abut` reports nwell.1 at 0.787 µm, the distance corner to corner.
+KLayout's width check with the Euclidean metric, run once on the same two rectangles while this was written, gave
+0.788 µm. `abut` rounds down to the nanometre.
 
 | layer | width rule | spacing rule | from |
 |---|---|---|---|
@@ -202,7 +211,15 @@ frame, so y = 0 is the bottom rail and the row height is the top rail.
 `abut` keeps only the shapes within the spacing rule of each seam, widened by the farthest that any cell of the
 library draws that layer past its edge. It checks each group of layers apart, and keeps each distinct edge strip
 and each distinct one-site window along a rail once, so its time follows the number of distinct strips. `--jobs`
-sets its threads, one for each core unless you say. `--write rows.gds` writes every side-by-side pair as a row of
+sets its threads, one for each core unless you say.
+
+A stacked window is one site of a cell along one rail. Across the rail it holds every shape within the layer's
+spacing rule of the rail, widened in the same way. Along the rail it holds every shape within the largest
+spacing rule of the group on either side of the site. On icsv the nwell depth is nwell.2a's 1.270 µm and the
+nwell's 0.190 µm past the side edges, so a window along the top rail holds every nwell shape above y = 1.870 µm. A pair of windows reports every fault that reaches its site, placed
+at the fault's start or at the site's start, whichever is later. Until commit afbf303 a window reported only the
+faults that started inside its site. An nwell gap across the rail that ran the whole width of the cell started
+outside every site, so it was never reported. `--write rows.gds` writes every side-by-side pair as a row of
 its own between two taps named by `--tap` (default `icsv_tap`), each row a structure that places the four cells.
 
 ### How wells grows the reach
@@ -218,6 +235,10 @@ every nwell without an n-tap (nwell.4) is a finding. Deep nwell stops the comman
 ### What abut and wells leave out
 
 - `abut` does not place cells more than one site high. It lists them on standard error.
+- A stacked pair is checked alone, as the kit's deck would check the two cells placed alone. Where one cell's
+  nwell runs past the end of the other's, the merged nwell can narrow to a neck that a neighbour in a full row
+  would fill, and `abut` reports it. A cell whose nwell stops at or inside its side edge meets other cells in
+  such necks.
 - For `nsdm over psdm`, `abut` names both cells with how far each implant reaches, because which of them broke the
   library's convention depends on where the library keeps its implants, which the command does not know.
 - `abut --write` lays each pair between two taps at the row's ends only. A pair wider than twice the tap reach,
@@ -257,7 +278,9 @@ target/release/icsieve wells build/rows.gds
 
 `make check` also runs `icsieve wells build/block/6_final.gds` on the routed block (`make block-wells`). On commit
 261a86d, `abut` checked the six cells in 144 seams side by side and 780 stackings and found nothing, and `wells`
-found every diffusion of the 144 rows, and of the block, within reach.
+found every diffusion of the 144 rows, and of the block, within reach. `make sieve` on commit afbf303, whose
+stacked windows see the faults described under "How abut places cells", again found nothing in `abut` and
+`wells`.
 
 `models` reads every cell's schematic except the tap's. The tap's schematic ties its wells through `ntap1` and
 `ptap1` elements, which sign-off's lvs reads as wires. No sky130 extraction names them, so `models` reports both,
@@ -329,6 +352,19 @@ run above beside the `make hd-report` step of the 2-core CI run of commit b1ef13
 |---|---|---|---|---|---|---|
 | `make hd-report`, commit d4baaa3 | 8 | 7.46 | 1.66 | 0.0180 | 60.4 | 3,356 |
 | `.ci/run` held to 2 cores, commit b1ef138 | 2 | 15.05 | 3.03 | 0.0082 | 69.73 | 8,504 |
+
+Commit afbf303 made each stacked window report every fault that reaches its site and added the necks (see "How
+abut places cells"). `make hd-report` gave the same 156 findings before and after, and `abut` took longer, mostly
+in its stacked pass. The rows below ran on all 8 cores of this machine while nothing else ran. The last two rows
+are the median of five runs of `abut` alone on the whole library, the two builds taken in turn.
+
+| run | commit | `abut` wall time (s) | stacked pass (s) |
+|---|---|---|---|
+| `make hd-report` | 98b248f | 3.35 | 2.45 |
+| `make hd-report`, the run in `doc/hd_findings.txt` | afbf303 | 5.20 | 4.18 |
+| `make hd-report`, a second run | afbf303 | 4.92 | 3.69 |
+| `abut` alone, median of five | 98b248f | 4.21 | 3.11 |
+| `abut` alone, median of five | afbf303 | 4.79 | 3.61 |
 
 The deck also ran on the first 40 seams that `abut` reports. It marks npc.2 at each of them, at the same distance
 to 1 nm and at `abut`'s place, and marks nothing else there. On the 300 sampled seams it marks one fault, an m1.6
@@ -767,6 +803,7 @@ on the patched one and print the entry's `says` text.
 | `off_grid.patch` | moves the left edge of icsv_inv_1's nfet diffusion 1 nm off the grid | `make views` | `make sieve`, through `icsieve grid` |
 | `conb_nfet_model.patch` | names icsv_conb_1's 0.36 µm nfet `sky130_fd_pr__nfet_01v8` in its schematic | `make views` | `make sieve` (through `icsieve models`), `make netgen-lvs`, and `lvs` |
 | `nwell_pullback.patch` | pulls icsv_inv_1's nwell back from 0.190 µm past its right edge to 0.190 µm inside it | `make views` | `make sieve`, through `icsieve abut`, against icsv_inv_1 mirrored with a gap of 0.380 µm |
+| `nwell_top_pullback.patch` | pulls icsv_inv_1's nwell top edge down from 0.190 µm past its top edge to 0.250 µm inside it | `make views` | `make sieve`, through `icsieve abut`, stacked under its own flipped copy with a gap of 0.500 µm across the top rail |
 | `rail_narrowed.patch` | narrows icsv_nand2_1's VPWR rail on met1 by 0.100 µm over its first site | `make views` | `make sieve`, through `icsieve abut` |
 
 Sign-off's `lvs` does not catch the narrow-model fault, because it compares special_nfet_01v8 as nfet_01v8. That
