@@ -154,6 +154,15 @@ fn only_line(run: &Run) -> String {
     lines[0].to_string()
 }
 
+/// The finding of the seam of `left` beside `right`, both unflipped.
+fn left_right_line(run: &Run) -> String {
+    run.lines()
+        .into_iter()
+        .find(|line| line.starts_with("left|right N|N "))
+        .unwrap_or_else(|| panic!("no left|right N|N line in {}", run.stdout))
+        .to_string()
+}
+
 /// The findings of side-by-side seams, whose subjects join the two cells with `|`.
 fn side_lines(run: &Run) -> Vec<&str> {
     run.lines()
@@ -409,12 +418,7 @@ fn the_worst_of_two_unequal_gaps_is_reported_in_either_order() {
         let folder = scratch(&format!("abut-worst-{number}"));
         let [left, right] = li_pair(left_inside, right_inside);
         let run = abut(&folder, &[left, right, tap("test_tap")], &[]);
-        let line = run
-            .lines()
-            .into_iter()
-            .find(|line| line.starts_with("left|right N|N "))
-            .unwrap_or_else(|| panic!("no left|right N|N line in {}", run.stdout))
-            .to_string();
+        let line = left_right_line(&run);
         assert_eq!(
             line,
             format!("left|right N|N {place}: li.3: li1 gap {gap} um across the seam, needs 0.170 um; {cause}")
@@ -774,12 +778,7 @@ fn the_narrower_of_two_necks_is_reported_in_either_order() {
             &[left, right],
             &[],
         );
-        let line = run
-            .lines()
-            .into_iter()
-            .find(|line| line.starts_with("left|right N|N "))
-            .unwrap_or_else(|| panic!("no left|right N|N line in {}", run.stdout))
-            .to_string();
+        let line = left_right_line(&run);
         assert_eq!(
             line,
             format!("left|right N|N {place}: li.1: li1 {width} um wide at the seam, needs 0.170 um; narrowed by left li1 at its right edge and right li1 at its left edge")

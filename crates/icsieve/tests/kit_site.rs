@@ -4,7 +4,7 @@ mod common;
 
 use std::path::PathBuf;
 
-use common::{icsieve, scratch, text, Run};
+use common::{abut_file, scratch, Run};
 use formats::LefSite;
 
 const CELLS: &[&str] = &[
@@ -35,20 +35,13 @@ fn abut(folder: &std::path::Path, site_lef: &std::path::Path) -> Run {
     let cells = folder.join("cells.toml");
     std::fs::write(&cells, list).unwrap();
     let gds = hd().join("gds/sky130_fd_sc_hd.gds");
-    icsieve(&[
-        "abut",
-        text(&gds),
-        "--cells",
-        text(&cells),
-        "--site",
+    abut_file(
+        &gds,
+        &cells,
         "unithd",
-        "--site-lef",
-        text(site_lef),
-        "--tap",
-        "sky130_fd_sc_hd__tapvpwrvgnd_1",
-        "--jobs",
-        "2",
-    ])
+        site_lef,
+        &["--tap", "sky130_fd_sc_hd__tapvpwrvgnd_1"],
+    )
 }
 
 /// The summary line of a run, without its thread count.

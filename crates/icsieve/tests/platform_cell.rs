@@ -4,7 +4,7 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use common::{icsieve, scratch, text, write_cells, Run};
+use common::{abut_file, scratch, write_cells, Run};
 use formats::{Cell, GdsLayer, Shape};
 use geometry::Rect;
 
@@ -19,7 +19,10 @@ fn platform() -> PathBuf {
 /// The cell flattened, with its nwell's left edge moved right by `inward` nm.
 fn o21ai(inward: i64) -> Cell {
     let file = formats::read_gds(&platform().join("gds/sky130_fd_sc_hs.gds")).unwrap();
-    let (index, _) = file.cells_named(CELL).next().expect("the platform's GDS holds o21ai_1");
+    let (index, _) = file
+        .cells_named(CELL)
+        .next()
+        .expect("the platform's GDS holds o21ai_1");
     let mut cell = Cell::new(CELL);
     let mut wells = 0;
     for (layer, shape) in file.flattened(index).unwrap() {
@@ -30,7 +33,11 @@ fn o21ai(inward: i64) -> Cell {
         let bounds = match &shape {
             Shape::Rect(rect) => *rect,
             Shape::Polygon(points) => {
-                assert_eq!(points.len(), 4, "o21ai_1's nwell is a rectangle: {points:?}");
+                assert_eq!(
+                    points.len(),
+                    4,
+                    "o21ai_1's nwell is a rectangle: {points:?}"
+                );
                 let xs = points.iter().map(|point| point.x);
                 let ys = points.iter().map(|point| point.y);
                 Rect::new(
@@ -43,7 +50,12 @@ fn o21ai(inward: i64) -> Cell {
         };
         cell.add_rect(
             NWELL,
-            Rect::new(bounds.left + inward, bounds.bottom, bounds.right, bounds.top),
+            Rect::new(
+                bounds.left + inward,
+                bounds.bottom,
+                bounds.right,
+                bounds.top,
+            ),
         );
         wells += 1;
     }
@@ -57,18 +69,7 @@ fn abut(folder: &Path, cell: Cell) -> Run {
     let cells = folder.join("cells.toml");
     std::fs::write(&cells, format!("# one cell\n[[cell]]\nname = \"{CELL}\"\n")).unwrap();
     let site_lef = platform().join("lef/sky130_fd_sc_hs.tlef");
-    icsieve(&[
-        "abut",
-        text(&gds),
-        "--cells",
-        text(&cells),
-        "--site",
-        "unit",
-        "--site-lef",
-        text(&site_lef),
-        "--jobs",
-        "2",
-    ])
+    abut_file(&gds, &cells, "unit", &site_lef, &[])
 }
 
 #[test]

@@ -40,6 +40,24 @@ pub fn icsieve(arguments: &[&str]) -> Run {
     run
 }
 
+/// Runs abut on one GDS file and a cell list, with a site from a LEF file, on two threads.
+pub fn abut_file(gds: &Path, cells: &Path, site: &str, site_lef: &Path, extra: &[&str]) -> Run {
+    let mut arguments = vec![
+        "abut",
+        text(gds),
+        "--cells",
+        text(cells),
+        "--site",
+        site,
+        "--site-lef",
+        text(site_lef),
+        "--jobs",
+        "2",
+    ];
+    arguments.extend_from_slice(extra);
+    icsieve(&arguments)
+}
+
 pub fn repository() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
 }
