@@ -904,6 +904,19 @@ the step times that `.ci/run` printed and the log's last write.
 | sign-off's `faults` check, nine entries, from sign-off's own report | 186 |
 | whole `.ci/run` | 628 |
 
+Stacked windows that report every fault reaching their site, the neck check and the fault `nwell_top_pullback`
+came next. A clean clone of commit a70741f, held to 2 cores with an empty HOME while nothing else ran, took 681 s
+in all, from the step times that `.ci/run` printed and the log's last write. In its `make hd-report`, `abut` took
+8.72 s on 2 threads, 6.71 s of them in the stacked pass.
+
+| step | 2 cores (s) |
+|---|---|
+| install and build, crates fetched into an empty HOME | 159 |
+| `make hd-report` | 39 |
+| `make check` | 483 |
+| sign-off's `faults` check, ten entries, from sign-off's own report | 189 |
+| whole `.ci/run` | 681 |
+
 ## Known misses
 
 | test | what it shows |
