@@ -216,10 +216,10 @@ sets its threads, one for each core unless you say.
 A stacked window is one site of a cell along one rail. Across the rail it holds every shape within the layer's
 spacing rule of the rail, widened in the same way. Along the rail it holds every shape within the largest
 spacing rule of the group on either side of the site. On icsv the nwell depth is nwell.2a's 1.270 µm and the
-nwell's 0.190 µm past the side edges, so a window along the top rail holds every nwell shape above y = 1.870 µm. A pair of windows reports every fault that reaches its site, placed
-at the fault's start or at the site's start, whichever is later. Until commit afbf303 a window reported only the
-faults that started inside its site. An nwell gap across the rail that ran the whole width of the cell started
-outside every site, so it was never reported. `--write rows.gds` writes every side-by-side pair as a row of
+nwell's 0.190 µm past the side edges, so a window along the top rail holds every nwell shape above y = 1.870 µm.
+A pair of windows reports every fault that reaches its site, placed at the fault's start or at the site's start,
+whichever is later. Until commit afbf303 a window reported only the faults that started inside its site. An nwell
+gap across the rail that ran the whole width of the cell started outside every site, so it was never reported. `--write rows.gds` writes every side-by-side pair as a row of
 its own between two taps named by `--tap` (default `icsv_tap`), each row a structure that places the four cells.
 
 ### How wells grows the reach
@@ -235,10 +235,9 @@ every nwell without an n-tap (nwell.4) is a finding. Deep nwell stops the comman
 ### What abut and wells leave out
 
 - `abut` does not place cells more than one site high. It lists them on standard error.
-- A stacked pair is checked alone, as the kit's deck would check the two cells placed alone. Where one cell's
-  nwell runs past the end of the other's, the merged nwell can narrow to a neck that a neighbour in a full row
-  would fill, and `abut` reports it. A cell whose nwell stops at or inside its side edge meets other cells in
-  such necks.
+- A stacked pair is checked alone, with no other cell in either row. Where one cell's nwell runs past the end of
+  the other's, the merged nwell can narrow to a neck that a neighbour in a full row would fill, and `abut` reports
+  it. A cell whose nwell stops at or inside its side edge meets other cells in such necks.
 - For `nsdm over psdm`, `abut` names both cells with how far each implant reaches, because which of them broke the
   library's convention depends on where the library keeps its implants, which the command does not know.
 - `abut --write` lays each pair between two taps at the row's ends only. A pair wider than twice the tap reach,
@@ -278,9 +277,9 @@ target/release/icsieve wells build/rows.gds
 
 `make check` also runs `icsieve wells build/block/6_final.gds` on the routed block (`make block-wells`). On commit
 261a86d, `abut` checked the six cells in 144 seams side by side and 780 stackings and found nothing, and `wells`
-found every diffusion of the 144 rows, and of the block, within reach. `make sieve` on commit afbf303, whose
-stacked windows see the faults described under "How abut places cells", again found nothing in `abut` and
-`wells`.
+found every diffusion of the 144 rows, and of the block, within reach. `make sieve` in the CI run of commit
+a70741f, whose stacked windows see the faults described under "How abut places cells", again found nothing in
+`abut` and `wells`.
 
 `models` reads every cell's schematic except the tap's. The tap's schematic ties its wells through `ntap1` and
 `ptap1` elements, which sign-off's lvs reads as wires. No sky130 extraction names them, so `models` reports both,
