@@ -245,9 +245,50 @@ fn nwell_pulled_back(name: &str, inside: i64) -> Cell {
     cell
 }
 
+/// The stacked findings, each as its subject and the nwell.1 width it gives.
+fn stacked_necks(run: &Run) -> Vec<String> {
+    let side = side_lines(run);
+    run.lines()
+        .into_iter()
+        .filter(|line| !side.contains(line))
+        .map(|line| {
+            let (subject, _) = line.split_once(" (").unwrap_or_else(|| panic!("{line}"));
+            let (_, rest) = line
+                .split_once(": nwell.1: nwell ")
+                .unwrap_or_else(|| panic!("not an nwell neck: {line}"));
+            let width = rest.split(' ').next().unwrap_or("");
+            format!("{subject} {width}")
+        })
+        .collect()
+}
+
+// The stacked necks of a cell whose nwell stops `inside` its right edge, worked out by hand.
+// Both nwells cross the top rail by 0.190 um, so a neck runs corner to corner over the overlap
+// along the rail and 0.380 um across it.
+fn pulled_back_necks(inside: i64) -> Vec<String> {
+    let mut necks = Vec::new();
+    for (subject, overlap) in [
+        ("pulled/pulled FN/S -0.960", SITE + BAND - inside),
+        ("pulled/pulled N/FS -0.960", SITE + BAND - inside),
+        ("pulled/pulled N/S 0.480", 2 * SITE - 2 * inside),
+        ("pulled/pulled N/S 0.960", SITE - 2 * inside),
+        ("pulled/test_tap FN/FS 0.000", SITE + BAND - inside),
+        ("pulled/test_tap FN/S 0.000", SITE + BAND - inside),
+        ("pulled/test_tap N/FS 0.960", SITE + BAND - inside),
+        ("pulled/test_tap N/S 0.960", SITE + BAND - inside),
+    ] {
+        let squared = overlap * overlap + 4 * BAND * BAND;
+        let width = (squared as f64).sqrt().floor() as i64;
+        if width < 840 {
+            necks.push(format!("{subject} 0.{width:03}"));
+        }
+    }
+    necks
+}
+
 #[test]
-fn an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails() {
-    // Stacked, the nwell that no longer reaches past the edge leaves necks (see the neck cases)
+fn an_nwell_ending_at_the_edge_passes_side_by_side_and_one_step_inside_fails() {
+    // Stacked, an nwell that no longer reaches past the edge leaves necks
     let folder = scratch("abut-nwell-edge");
     let run = abut(
         &folder,
@@ -255,6 +296,7 @@ fn an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails() {
         &[],
     );
     assert!(side_lines(&run).is_empty(), "{}", run.stdout);
+    assert_eq!(stacked_necks(&run), pulled_back_necks(0));
 
     let folder = scratch("abut-nwell-inside");
     let run = abut(
@@ -266,6 +308,7 @@ fn an_nwell_ending_at_the_edge_passes_and_one_step_inside_fails() {
         side_lines(&run),
         ["pulled|pulled N|FN (1.440, 1.650): nwell.2a: nwell gap 0.010 um across the seam, needs 1.270 um; pulled nwell stops 0.005 um inside its right edge"]
     );
+    assert_eq!(stacked_necks(&run), pulled_back_necks(5));
 }
 
 #[test]
@@ -291,6 +334,7 @@ fn the_planted_pull_back_gives_a_gap_of_0_380_um() {
         side_lines(&run),
         ["pulled|pulled N|FN (1.440, 1.650): nwell.2a: nwell gap 0.380 um across the seam, needs 1.270 um; pulled nwell stops 0.190 um inside its right edge"]
     );
+    assert_eq!(stacked_necks(&run), pulled_back_necks(BAND));
 }
 
 // A cell whose nsdm in its middle site reaches below the rail band by `past`
