@@ -642,14 +642,14 @@ fn necks(
                         }
 
                         // Between the closest points the merged layer must run unbroken
-                        let along = if apart < 0 {
+                        let closest = if apart < 0 {
                             (low_part.0.max(high_part.0), low_part.1.min(high_part.1))
                         } else if low_part.1 <= high_part.0 {
                             (low_part.1, high_part.0)
                         } else {
                             (high_part.1, low_part.0)
                         };
-                        let between = lower.rect((lower.level, upper.level), along);
+                        let between = lower.rect((lower.level, upper.level), closest);
                         let union = union.get_or_insert_with(|| {
                             left.regions[layer].union(&right.regions[layer])
                         });

@@ -176,8 +176,8 @@ as the kit's deck measures width. li1 of two cells that meets along 5 nm of edge
 The test `platform_cell` takes sky130_fd_sc_hs__o21ai_1 from the flow's sky130hs platform and moves its nwell's
 left edge in by 0.085 µm. Stacked N over S at x = -1.920 µm, the two nwells then overlap by 0.690 µm along the
 top rail and by 0.380 µm across it, and `abut` reports nwell.1 at 0.787 µm, the distance corner to corner.
-KLayout's width check with the Euclidean metric, run once on the same two rectangles while this was written, gave
-0.788 µm. `abut` rounds down to the nanometre.
+KLayout 0.30.8's `width_check` with the Euclidean metric, run once by hand through the klayout Python module on
+the same two rectangles, gave 0.788 µm. `abut` rounds down to the nanometre.
 
 | layer | width rule | spacing rule | from |
 |---|---|---|---|
