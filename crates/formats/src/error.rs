@@ -2,6 +2,8 @@
 
 use std::path::{Path, PathBuf};
 
+use crate::FileKind;
+
 /// A failure to read or write a layout or abstract file, naming the file.
 #[derive(Debug)]
 pub enum FormatError {
@@ -17,6 +19,12 @@ pub enum FormatError {
     },
     /// A value cannot be written in the format.
     Value { path: PathBuf, message: String },
+    /// The path holds another kind of file, or a folder.
+    Kind {
+        path: PathBuf,
+        expected: &'static str,
+        found: FileKind,
+    },
 }
 
 impl FormatError {
@@ -34,6 +42,25 @@ impl FormatError {
         }
     }
 
+    /// An error when `path` does not hold `wanted`, which is called `expected` in words.
+    ///
+    /// A missing file passes, so that the reader's own error names it.
+    pub(crate) fn expect_kind(
+        path: &Path,
+        wanted: FileKind,
+        expected: &'static str,
+    ) -> Result<(), FormatError> {
+        let found = crate::file_kind(path);
+        if found == wanted || found == FileKind::Missing {
+            return Ok(());
+        }
+        Err(FormatError::Kind {
+            path: path.to_path_buf(),
+            expected,
+            found,
+        })
+    }
+
     pub(crate) fn value(path: &Path, message: impl Into<String>) -> FormatError {
         FormatError::Value {
             path: path.to_path_buf(),
@@ -47,7 +74,8 @@ impl FormatError {
             FormatError::Io { path, .. }
             | FormatError::Gds { path, .. }
             | FormatError::Lef { path, .. }
-            | FormatError::Value { path, .. } => path,
+            | FormatError::Value { path, .. }
+            | FormatError::Kind { path, .. } => path,
         }
     }
 }
@@ -84,6 +112,22 @@ impl std::fmt::Display for FormatError {
             } => write!(formatter, "{}: bad LEF: {}", path.display(), message),
             FormatError::Value { path, message } => {
                 write!(formatter, "{}: cannot write: {}", path.display(), message)
+            }
+            FormatError::Kind {
+                path,
+                expected,
+                found,
+            } => {
+                let example = match found {
+                    FileKind::Text => " (such as LEF, SPICE or TOML)",
+                    _ => "",
+                };
+                write!(
+                    formatter,
+                    "{}: expected {expected}, but this is {}{example}",
+                    path.display(),
+                    found.words()
+                )
             }
         }
     }

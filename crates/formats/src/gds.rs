@@ -318,6 +318,7 @@ pub fn read_gds_coordinates(path: &Path) -> Result<GdsCoordinates, FormatError> 
 
 /// Decodes a file with gds21 and finds its database unit as an exact ratio of nanometres.
 fn read_library(path: &Path) -> Result<(GdsLibrary, Scale), FormatError> {
+    FormatError::expect_kind(path, crate::FileKind::Gds, "a GDS file")?;
     let mut bytes = std::fs::read(path).map_err(|error| FormatError::io(path, error))?;
     replace_impossible_dates(&mut bytes);
     let library = decode_stream(bytes).map_err(|message| FormatError::gds(path, message))?;

@@ -2,6 +2,7 @@
 
 mod error;
 mod gds;
+mod kind;
 mod layout;
 mod lef;
 mod lef_pass_over;
@@ -11,6 +12,7 @@ pub use gds::{
     read_gds, read_gds_coordinates, write_gds, write_gds_with_references, ElementCoordinates,
     GdsCoordinates, GdsFile, Reference, ReferenceArray, StructureCoordinates,
 };
+pub use kind::{file_kind, kind_of, FileKind, GDS_HEADER};
 pub use layout::{Cell, GdsLayer, Label, Shape};
 pub use lef::{lef_text, read_lef, write_lef, LefLibrary, LefMacro, LefPin, LefSite};
 pub use lef_pass_over::{PASSED_OVER, PASSED_OVER_UNITS};

@@ -373,7 +373,7 @@ pub fn check_cell(
                     Point::new(part.left, part.bottom),
                     "pin",
                     format!("{} of the PIN outside drawn {layer}", corners(part)),
-                    "none".to_string(),
+                    format!("the PIN inside drawn {layer}"),
                     format!(
                         "PIN rectangle {}, {layer} drawn on {}",
                         corners(*rect),
@@ -434,7 +434,7 @@ pub fn check_cell(
                     corners(bounds),
                     metal.lef
                 ),
-                "none".to_string(),
+                format!("the shape under a PIN or OBS of {}", metal.lef),
                 format!("{} drawn on {}", metal.lef, metal.drawn),
             );
         }

@@ -50,8 +50,13 @@ const CARDS: [&str; 12] = [
 pub fn read_netlist(path: &Path, netlist: &mut Netlist) -> Result<(), InputError> {
     let bytes = std::fs::read(path)
         .map_err(|error| InputError(format!("cannot read {}: {error}", path.display())))?;
-    let text = String::from_utf8(bytes)
-        .map_err(|_| InputError(format!("{} is not UTF-8 text", path.display())))?;
+    let text = String::from_utf8(bytes).map_err(|error| {
+        InputError(format!(
+            "{}: expected a SPICE or CDL netlist, but this is {}",
+            path.display(),
+            formats::kind_of(error.as_bytes()).words()
+        ))
+    })?;
     let garbled = |line: usize, reason: &str, text: &str| {
         InputError(format!(
             "{}:{line}: {reason}: `{}`",

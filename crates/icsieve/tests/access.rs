@@ -39,7 +39,7 @@ fn an_mcon_li1_that_fits_exactly_passes_and_a_grid_step_over_fails() {
     let run = access("enclosed.lef");
     passes(&run);
     assert!(
-        run.stderr.contains("checked 1 signal pins of 1 cells with 5 vias; not checked are 2 power and ground pins; 0 findings"),
+        run.stderr.contains("checked 1 signal pin of 1 cell with 5 vias; not checked are 2 power and ground pins; 0 findings"),
         "{}",
         run.stderr
     );
@@ -106,7 +106,7 @@ fn power_and_ground_pins_are_not_checked() {
     passes(&run);
     assert!(
         run.stderr.contains(
-            "checked 1 signal pins of 1 cells with 5 vias; not checked are 2 power and ground pins"
+            "checked 1 signal pin of 1 cell with 5 vias; not checked are 2 power and ground pins"
         ),
         "{}",
         run.stderr
@@ -216,7 +216,7 @@ fn a_macro_whose_crossings_move_when_flipped_is_named() {
     passes(&run);
     assert!(
         run.stderr
-            .contains("checked only as placed N, as their crossings move when flipped, are 1 cells such as uneven"),
+            .contains("checked only as placed N, as their crossings move when flipped, are 1 cell such as uneven"),
         "{}",
         run.stderr
     );

@@ -4,7 +4,7 @@ mod common;
 
 use std::path::PathBuf;
 
-use common::{abut_file, scratch, Run};
+use common::{abut_file, hd, scratch, Run};
 use formats::LefSite;
 
 const CELLS: &[&str] = &[
@@ -13,14 +13,6 @@ const CELLS: &[&str] = &[
     "sky130_fd_sc_hd__conb_1",
     "sky130_fd_sc_hd__tapvpwrvgnd_1",
 ];
-
-fn hd() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set");
-    let kit = std::env::var("PDK").expect("PDK must be set");
-    PathBuf::from(root)
-        .join(kit)
-        .join("libs.ref/sky130_fd_sc_hd")
-}
 
 fn tech_lef() -> PathBuf {
     hd().join("techlef/sky130_fd_sc_hd__nom.tlef")

@@ -65,8 +65,7 @@ fn a_label_on_the_li1_edge_passes_and_a_grid_step_outside_fails() {
     );
     passes(&run);
     assert!(
-        run.stderr
-            .contains("checked 1 cells with 1 pins; 0 findings"),
+        run.stderr.contains("checked 1 cell with 1 pin; 0 findings"),
         "{}",
         run.stderr
     );
@@ -91,7 +90,7 @@ fn a_pin_a_grid_step_past_its_drawn_li1_fails_pin() {
     let run = lefgds(&scratch("lefgds-pin"), "label.lef", cell);
     fails_with(
         &run,
-        &["labelled A (0.320, 1.210): pin: (0.320, 1.210) to (0.325, 1.610) of the PIN outside drawn li1, needs none; PIN rectangle (0.155, 1.210) to (0.325, 1.610), li1 drawn on 67/20"],
+        &["labelled A (0.320, 1.210): pin: (0.320, 1.210) to (0.325, 1.610) of the PIN outside drawn li1, needs the PIN inside drawn li1; PIN rectangle (0.155, 1.210) to (0.325, 1.610), li1 drawn on 67/20"],
     );
 }
 
@@ -153,7 +152,7 @@ fn an_obs_that_covers_the_metal_passes_and_a_grid_step_short_fails() {
     let run = lefgds(&folder, "obs_short.lef", cell);
     fails_with(
         &run,
-        &["covered li1 (0.635, 2.795): obs: (0.635, 2.795) to (0.805, 2.800) of drawn li1 in no PIN or OBS, needs none; li1 drawn on 67/20"],
+        &["covered li1 (0.635, 2.795): obs: (0.635, 2.795) to (0.805, 2.800) of drawn li1 in no PIN or OBS, needs the shape under a PIN or OBS of li1; li1 drawn on 67/20"],
     );
 }
 

@@ -87,7 +87,7 @@ fn continuations_comments_and_calls_are_read() {
     assert!(run.stderr.contains("checked 3 devices"), "{}", run.stderr);
     assert!(
         run.stderr
-            .contains("2 calls of the netlists' own subcircuits and 1 elements"),
+            .contains("2 calls of the netlists' own subcircuits and 1 element other than M or X"),
         "{}",
         run.stderr
     );

@@ -14,7 +14,7 @@ fn equal_copies_are_no_finding() {
     let run = icsieve(&["names", text(&path)]);
     assert_eq!(run.status, 0);
     assert!(run.stdout.is_empty());
-    assert!(run.stderr.contains("checked 1 structure names"));
+    assert!(run.stderr.contains("checked 1 structure name;"));
 }
 
 #[test]

@@ -123,7 +123,7 @@ fn ndiff_at_the_reach_passes_and_one_step_past_fails() {
     let inside = ndiff_beside_p_tap(&folder, REACH);
     assert_eq!(inside.status, 0, "{}", inside.stderr);
     assert!(inside.stdout.is_empty());
-    assert!(inside.stderr.contains("checked 1 arrangements"));
+    assert!(inside.stderr.contains("checked 1 arrangement;"));
 
     let past = ndiff_beside_p_tap(&folder, REACH + GRID);
     assert_eq!(past.status, 1);

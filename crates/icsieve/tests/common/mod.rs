@@ -25,10 +25,19 @@ impl Run {
 }
 
 pub fn icsieve(arguments: &[&str]) -> Run {
-    eprintln!("running icsieve {}", arguments.join(" "));
+    icsieve_in(&repository(), arguments)
+}
+
+/// Runs icsieve from another folder, as a user of another library does.
+pub fn icsieve_in(folder: &Path, arguments: &[&str]) -> Run {
+    eprintln!(
+        "running icsieve {} in {}",
+        arguments.join(" "),
+        folder.display()
+    );
     let output = Command::new(env!("CARGO_BIN_EXE_icsieve"))
         .args(arguments)
-        .current_dir(repository())
+        .current_dir(folder)
         .output()
         .expect("icsieve runs");
     let run = Run {
@@ -74,6 +83,15 @@ pub fn fails_with(run: &Run, expected: &[&str]) {
 pub fn exits_2(run: &Run) {
     assert_eq!(run.status, 2, "{}", run.stdout);
     assert!(run.stdout.is_empty(), "{}", run.stdout);
+}
+
+/// The kit's sky130_fd_sc_hd folder. A missing variable fails the test.
+pub fn hd() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set");
+    let kit = std::env::var("PDK").expect("PDK must be set");
+    PathBuf::from(root)
+        .join(kit)
+        .join("libs.ref/sky130_fd_sc_hd")
 }
 
 pub fn repository() -> PathBuf {
