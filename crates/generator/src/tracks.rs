@@ -1,23 +1,15 @@
 // Routing tracks of the platform
 
-use crate::template::{nanometres, Template};
+use crate::template::Template;
 use std::path::{Path, PathBuf};
+
+pub use technology::LayerTracks;
 
 /// The layers that the platform's track file must give, above li1 and met1.
 pub const UPPER_LAYERS: [&str; 4] = ["met2", "met3", "met4", "met5"];
 
 /// The layers whose tracks come from the template.
 pub const TEMPLATE_LAYERS: [&str; 2] = ["li1", "met1"];
-
-/// The tracks of one layer in both directions, in nanometres.
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct LayerTracks {
-    pub layer: String,
-    pub x_offset: i64,
-    pub x_pitch: i64,
-    pub y_offset: i64,
-    pub y_pitch: i64,
-}
 
 /// One make_tracks line of the platform, with its text as written.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -47,22 +39,6 @@ pub fn template_tracks(template: &Template) -> [LayerTracks; 2] {
     ]
 }
 
-/// Reads one value of a make_tracks option in micrometres.
-fn value(number: usize, option: &str, text: &str) -> Result<i64, String> {
-    let micrometres: f64 = text
-        .parse()
-        .ok()
-        .filter(|value: &f64| value.is_finite())
-        .ok_or_else(|| format!("line {number}: {option} {text:?} is not a number"))?;
-    let value = nanometres(micrometres).map_err(|error| format!("line {number}: {error}"))?;
-    if value < 0 || (option.ends_with("pitch") && value == 0) {
-        return Err(format!(
-            "line {number}: {option} {text} is not a usable value"
-        ));
-    }
-    Ok(value)
-}
-
 /// Parses a make_tracks file. Blank lines and Tcl comments are skipped, and every other
 /// line must be `make_tracks LAYER` with each of the four offset and pitch options once.
 pub fn parse_platform(text: &str) -> Result<Vec<PlatformLine>, String> {
@@ -74,44 +50,24 @@ pub fn parse_platform(text: &str) -> Result<Vec<PlatformLine>, String> {
             continue;
         }
 
-        // Command and layer
-        let words: Vec<&str> = trimmed.split_whitespace().collect();
-        if words.len() != 10 || words[0] != "make_tracks" {
+        // make_tracks lines alone
+        if trimmed.split_whitespace().next() != Some("make_tracks") {
             return Err(format!(
-                "line {number} is not a make_tracks line with four options: {trimmed:?}"
+                "line {number} is not a make_tracks line: {trimmed:?}"
             ));
         }
-        let layer = words[1].to_string();
-        if lines.iter().any(|earlier| earlier.tracks.layer == layer) {
-            return Err(format!("line {number}: {layer} is given twice"));
+        let tracks =
+            LayerTracks::parse(trimmed).map_err(|reason| format!("line {number}: {reason}"))?;
+        if lines
+            .iter()
+            .any(|earlier| earlier.tracks.layer == tracks.layer)
+        {
+            return Err(format!("line {number}: {} is given twice", tracks.layer));
         }
-
-        // Options in any order
-        let mut slots: [Option<i64>; 4] = [None; 4];
-        let names = ["-x_offset", "-x_pitch", "-y_offset", "-y_pitch"];
-        for pair in words[2..].chunks(2) {
-            let slot = names
-                .iter()
-                .position(|name| *name == pair[0])
-                .ok_or_else(|| format!("line {number}: unknown option {:?}", pair[0]))?;
-            if slots[slot].is_some() {
-                return Err(format!("line {number}: {} is given twice", pair[0]));
-            }
-            slots[slot] = Some(value(number, pair[0], pair[1])?);
-        }
-        let [Some(x_offset), Some(x_pitch), Some(y_offset), Some(y_pitch)] = slots else {
-            return Err(format!("line {number} lacks an offset or a pitch"));
-        };
         lines.push(PlatformLine {
             number,
             text: trimmed.to_string(),
-            tracks: LayerTracks {
-                layer,
-                x_offset,
-                x_pitch,
-                y_offset,
-                y_pitch,
-            },
+            tracks,
         });
     }
     Ok(lines)

@@ -155,7 +155,7 @@ fn fails_on_an_unparsed_line() {
         (
             "missing value",
             "make_tracks met2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.24 -y_pitch",
-            "line 3 is not a make_tracks line",
+            "line 3: -y_pitch has no value",
         ),
         (
             "unknown option",
@@ -170,22 +170,27 @@ fn fails_on_an_unparsed_line() {
         (
             "garbled number",
             "make_tracks met2 -x_offset 0.24 -x_pitch 0.48x -y_offset 0.24 -y_pitch 0.48",
-            "line 3: -x_pitch \"0.48x\" is not a number",
+            "line 3: -x_pitch `0.48x` is not a number",
         ),
         (
             "zero pitch",
             "make_tracks met2 -x_offset 0.24 -x_pitch 0 -y_offset 0.24 -y_pitch 0.48",
-            "line 3: -x_pitch 0 is not a usable value",
+            "line 3: -x_pitch is zero",
         ),
         (
             "negative offset",
             "make_tracks met2 -x_offset -0.24 -x_pitch 0.48 -y_offset 0.24 -y_pitch 0.48",
-            "line 3: -x_offset -0.24 is not a usable value",
+            "line 3: -x_offset `-0.24` is not an unsigned decimal",
+        ),
+        (
+            "plus sign",
+            "make_tracks met2 -x_offset +0.24 -x_pitch 0.48 -y_offset 0.24 -y_pitch 0.48",
+            "line 3: -x_offset `+0.24` is not an unsigned decimal",
         ),
         (
             "half a nanometre",
             "make_tracks met2 -x_offset 0.2405 -x_pitch 0.48 -y_offset 0.24 -y_pitch 0.48",
-            "line 3: 0.2405 um is not a whole number",
+            "line 3: -x_offset `0.2405` um is not a whole number of nanometres",
         ),
         (
             "unknown layer",

@@ -128,7 +128,9 @@ enum Command {
         inputs: Vec<PathBuf>,
         #[command(flatten)]
         library: Library,
-        /// Tracks file with lines `LAYER X|Y OFFSET PITCH`.
+        /// Tracks file with lines `LAYER X|Y OFFSET PITCH` (OpenLane's tracks.info) or
+        /// `make_tracks LAYER -x_offset A -x_pitch B -y_offset C -y_pitch D` (a flow platform's
+        /// make_tracks.tcl), in micrometres, either form or both.
         #[arg(long)]
         tracks: PathBuf,
         /// Technology LEF with the vias [default: $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]

@@ -173,7 +173,7 @@ fn an_unparsed_or_incomplete_tracks_file_exits_2() {
     for (tracks, message) in [
         (
             "short_line.info",
-            "short_line.info:1: a tracks line is LAYER X|Y OFFSET PITCH: `li1 X 0.24`",
+            "short_line.info:1: a tracks line is LAYER X|Y OFFSET PITCH or make_tracks LAYER -x_offset A -x_pitch B -y_offset C -y_pitch D: `li1 X 0.24`",
         ),
         ("no_met1_y.info", "no met1 Y line"),
         ("missing.info", "missing.info"),

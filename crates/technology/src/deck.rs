@@ -329,6 +329,11 @@ pub(crate) fn nanometres(text: &str) -> Result<i64, String> {
     if whole.len() > 12 {
         return Err(format!("`{text}` is too large"));
     }
+
+    // Refuse an exponent or a second point before the fraction is cut to nanometres
+    if !fraction.bytes().all(|byte| byte.is_ascii_digit()) {
+        return Err(format!("`{text}` is not a number"));
+    }
     let (kept, rest) = fraction.split_at(fraction.len().min(3));
     if rest.chars().any(|c| c != '0') {
         return Err(format!("`{text}` um is not a whole number of nanometres"));
@@ -454,6 +459,14 @@ mod tests {
         assert!(nanometres("0.0005").is_err());
         assert!(nanometres("-0.23").is_err());
         assert!(nanometres("+1").is_err());
+        assert_eq!(
+            nanometres("2.4e-1"),
+            Err("`2.4e-1` is not a number".to_string())
+        );
+        assert_eq!(
+            nanometres("0.4.8"),
+            Err("`0.4.8` is not a number".to_string())
+        );
     }
 
     #[test]

@@ -18,4 +18,4 @@ pub use paths::{default_deck_path, default_tech_lef_path, default_tech_path};
 pub use reach::{CifBlock, CifOperation, CifRule, CifStep, Tap, TapReach};
 pub use rules::RuleStatement;
 pub use tech_lef::{TechLef, Via};
-pub use tracks::{Axis, TrackLine, Tracks};
+pub use tracks::{Axis, LayerTracks, TrackLine, Tracks};
