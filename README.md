@@ -106,7 +106,7 @@ KLayout deck, `$PDK_ROOT/$PDK/libs.tech/klayout/drc/sky130A_mr.drc` unless you n
 | `icsieve abut GDS... --site SITE` | every cell beside every cell and stacked over every cell, and each seam's rails, width and spacing, and nsdm over psdm | the tech file's and the deck's rules, and the SITE of `--site-lef` |
 | `icsieve wells GDS` | every diffusion of a row or block within reach of a tap of its well, and every nwell tapped | the tech file's `ptap_reach` and `ntap_reach` steps |
 | `icsieve lefgds LEF GDS` | SIZE against the layout's outline and in whole sites, each PIN shape inside drawn metal of a net that carries the pin's label, and every drawn li1 and met1 shape under a PIN or an OBS | the tech file's GDS layers, and the SITEs of the LEF and of `--site-lef` |
-| `icsieve access LEF... --tracks tracks.info` | every signal pin for a crossing of an li1 track and a met1 track where an mcon lands | the tracks file, the vias of the technology LEF and the tech file's met1.2 |
+| `icsieve access LEF... --tracks TRACKS` | every signal pin for a crossing of an li1 track and a met1 track where an mcon lands | the tracks file (OpenLane's `tracks.info` or the flow's `make_tracks.tcl`), the vias of the technology LEF and the tech file's met1.2 |
 
 Each command prints one line for each finding on standard output, in the form
 `SUBJECT PLACE: RULE: MEASURED, needs REQUIRED; CAUSE`, and its progress and the number of subjects it checked on
@@ -120,12 +120,17 @@ icsv_conb_1 XMN cells/icsv_conb_1.cdl:6: extracted model: sky130_fd_pr__nfet_01v
 |---|---|
 | 0 | nothing found |
 | 1 | one finding or more |
-| 2 | an input is missing or cannot be read, a line cannot be parsed (the message names the file and line), a listed cell has no file, or nothing was checked |
+| 2 | an input is missing, of the wrong kind or cannot be read, a line cannot be parsed (the message names the file and line), a listed cell has no file, or nothing was checked |
+
+The summary on standard error counts the findings by rule, such as `156 findings: npc.2 156`, and every command's
+`--help` ends with these statuses.
 
 `grid`, `models`, `abut` and `access` take files or folders. For a folder they check `NAME.gds`, `NAME.cdl` or
-`NAME.lef` of every cell that `cells/library.toml` lists, or that another list names with `--cells` (a library TOML
-file, or a LEF file whose MACROs are the list). `abut` given a file takes each listed cell from the file's structure
-of that name, and `access` given a file checks every MACRO in it. `lefgds` takes a LEF file and a GDS file, and
+`NAME.lef` of every cell that the list of `--cells` names. The list is a library TOML file of `[[cell]]` tables
+with `name = "..."`, a LEF file whose MACROs are the list, or a text file with one name a line. Without `--cells`
+they read `cells/library.toml` where it exists, as in this project, and otherwise ask for the list. `abut` always
+needs a list, and given a file it takes each listed cell from the file's structure of that name. `access` given a
+file checks every MACRO in it. `lefgds` takes a LEF file and a GDS file, and
 checks every MACRO of the LEF against the structure of its name, or a LEF folder and a GDS folder, and checks
 `NAME.lef` against `NAME.gds` for every listed cell. `names --cells LIST` requires every listed cell to be a
 structure of the file.
@@ -281,7 +286,8 @@ finding with its corners. An OBS that is larger than the metal is not a finding.
 
 ### How access finds a landing
 
-The tracks file's `li1 X` line gives the x of each li1 track and its `met1 Y` line the y of each met1 track. The
+The tracks file's `li1 X` line gives the x of each li1 track and its `met1 Y` line the y of each met1 track. A
+`make_tracks` line of the flow's platforms gives both axes of its layer, and both forms may stand in one file. The
 crossings are taken in the macro's own coordinates, from its lower-left corner, as for a cell placed where the row
 starts on the tracks' origin. In icsv and hd the track pitch equals the site width and the tracks lie symmetric
 within each row, so a cell placed at another site or flipped sees the same crossings. A macro whose crossings move
