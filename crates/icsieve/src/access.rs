@@ -65,8 +65,9 @@ struct Obstacle {
 #[derive(Clone, Debug)]
 struct Landing {
     via: usize,
-    /// How far the li1 enclosure reaches past the pin's li1, in nanometres.
-    overhang: i64,
+    /// The farthest any of the li1 enclosure lies from the pin's li1, in nanometres, when some
+    /// of it lies outside.
+    overhang: Option<f64>,
     /// The nearest met1 that is closer than met1.2, with its distance.
     crowded: Option<(usize, i64)>,
     /// met1.2 less that distance.
@@ -75,11 +76,11 @@ struct Landing {
 
 impl Landing {
     fn fits(&self) -> bool {
-        self.overhang == 0 && self.crowded.is_none()
+        self.overhang.is_none() && self.crowded.is_none()
     }
 
-    fn badness(&self) -> i64 {
-        self.overhang.max(self.shortfall)
+    fn badness(&self) -> f64 {
+        self.overhang.unwrap_or(0.0).max(self.shortfall as f64)
     }
 }
 
@@ -122,37 +123,27 @@ fn is_supply(usage: &str) -> bool {
     usage == "POWER" || usage == "GROUND"
 }
 
+// How far a via's li1 at a crossing reaches past the pin's li1, when any of it lies outside
+fn overhang(li1: &[Rect], at: Point, pin: &Region) -> Option<f64> {
+    let enclosure = Region::from_rects(li1.iter().map(|rect| rect.translated(at.x, at.y)));
+    let outside = enclosure.difference(pin);
+    if outside.is_empty() {
+        return None;
+    }
+    let farthest = outside
+        .farthest_distance(pin)
+        .expect("a pin checked for li1 access has li1");
+    Some(farthest)
+}
+
 fn landing(
     rules: &AccessRules,
     via: usize,
     at: Point,
-    pin: &Region,
+    overhang: Option<f64>,
     obstacles: &[Obstacle],
 ) -> Landing {
     let via_shapes = &rules.vias[via];
-
-    // li1 enclosure beyond the pin
-    let enclosure = Region::from_rects(
-        via_shapes
-            .rects("li1")
-            .iter()
-            .map(|rect| rect.translated(at.x, at.y)),
-    );
-    let outside = enclosure.difference(pin);
-    let overhang = outside
-        .rects()
-        .iter()
-        .flat_map(|rect| {
-            [
-                Point::new(rect.left, rect.bottom),
-                Point::new(rect.right, rect.bottom),
-                Point::new(rect.left, rect.top),
-                Point::new(rect.right, rect.top),
-            ]
-        })
-        .map(|corner| (point_to_region(corner, pin) as f64).sqrt().round() as i64)
-        .max()
-        .unwrap_or(0);
 
     // met1 enclosure against other met1
     let mut crowded: Option<(usize, i128, i64)> = None;
@@ -180,10 +171,11 @@ fn landing(
 // What keeps a via from landing, in words
 fn blocks(landing: &Landing, rules: &AccessRules, obstacles: &[Obstacle]) -> String {
     let mut found = Vec::new();
-    if landing.overhang > 0 {
+    if let Some(overhang) = landing.overhang {
+        // Round up, so the figure never understates the spill and a refused via never reads 0.000
         found.push(format!(
             "its li1 reaches {} um past the pin's li1",
-            micrometres(landing.overhang)
+            micrometres(overhang.ceil() as i64)
         ));
     }
     if let Some((index, gap)) = landing.crowded {
@@ -305,9 +297,23 @@ pub fn check_macro(
         // The best via at each crossing
         let mut best: Vec<(Point, i128, Landing)> = Vec::with_capacity(crossings.len());
         for &at in &crossings {
-            let landings =
-                (0..rules.vias.len()).map(|via| landing(rules, via, at, &li1, &obstacles));
+            // Vias of the same li1 share one overhang
+            let mut measured: Vec<(&[Rect], Option<f64>)> = Vec::new();
+            let mut landings = Vec::with_capacity(rules.vias.len());
+            for (via, shapes) in rules.vias.iter().enumerate() {
+                let shape = shapes.rects("li1");
+                let reach = match measured.iter().find(|(seen, _)| *seen == shape) {
+                    Some(&(_, reach)) => reach,
+                    None => {
+                        let reach = overhang(shape, at, &li1);
+                        measured.push((shape, reach));
+                        reach
+                    }
+                };
+                landings.push(landing(rules, via, at, reach, &obstacles));
+            }
             let chosen = landings
+                .into_iter()
                 .reduce(|kept, next| {
                     if (!next.fits(), next.badness()) < (!kept.fits(), kept.badness()) {
                         next
@@ -341,7 +347,11 @@ pub fn check_macro(
         let inside = best.iter().filter(|(_, gap, _)| *gap == 0).count();
         let nearest = best
             .iter()
-            .min_by_key(|(at, gap, landing)| (*gap, landing.badness(), at.x, at.y));
+            .min_by(|(at, gap, landing), (other_at, other_gap, other)| {
+                gap.cmp(other_gap)
+                    .then(landing.badness().total_cmp(&other.badness()))
+                    .then((at.x, at.y).cmp(&(other_at.x, other_at.y)))
+            });
         let Some((at, _, landing)) = nearest else {
             result.findings.push(Finding {
                 subject,

@@ -33,6 +33,9 @@ fn access(lef: &str) -> Run {
     access_with(&case(lef), &case("tracks.info"), &tech_lef(), &[])
 }
 
+/// The finding of an input whose li1 is two pieces with the met1 track in the gap between them.
+const GAP: &str = "gap A (0.240, 0.555): access: no crossing on the pin's li1, needs 1; nearest crossing (0.240, 0.555) with L1M1_PR: its li1 reaches 0.063 um past the pin's li1";
+
 #[test]
 fn an_mcon_li1_that_fits_exactly_passes_and_a_grid_step_over_fails() {
     // The via's li1 is 0.170 um square, so at (0.720, 1.295) it spans x 0.635 to 0.805
@@ -47,6 +50,58 @@ fn an_mcon_li1_that_fits_exactly_passes_and_a_grid_step_over_fails() {
     fails_with(
         &access("short.lef"),
         &["short A (0.720, 1.295): access: 0 of 1 crossings on the pin's li1 land an mcon, needs 1; nearest crossing (0.720, 1.295) with L1M1_PR: its li1 reaches 0.005 um past the pin's li1"],
+    );
+}
+
+#[test]
+fn an_li1_gap_under_the_mcon_fails_down_to_a_grid_step_and_passes_closed() {
+    // The via's li1 spans y 0.470 to 0.640 at (0.240, 0.555), across the gap from y 0.505.
+    // Every corner of the gap strip touches the pin, and its middle lies half the gap away.
+    fails_with(&access("gap.lef"), &[GAP]);
+
+    // A gap of 0.005 um, whose 2.5 nm is rounded up
+    fails_with(
+        &access("gap_step.lef"),
+        &["gap_step A (0.240, 0.555): access: 0 of 1 crossings on the pin's li1 land an mcon, needs 1; nearest crossing (0.240, 0.555) with L1M1_PR: its li1 reaches 0.003 um past the pin's li1"],
+    );
+
+    passes(&access("gap_closed.lef"));
+}
+
+#[test]
+fn the_crossings_listing_of_an_li1_gap_names_only_crossings_on_the_li1() {
+    // The crossing in the gap is off the pin's li1, so it is reported but not listed
+    let listed = |lef: &str| {
+        access_with(
+            &case(lef),
+            &case("tracks.info"),
+            &tech_lef(),
+            &["--crossings"],
+        )
+    };
+    let run = listed("gap.lef");
+    fails_with(&run, &[GAP]);
+    assert!(
+        !run.stderr.contains("icsieve access: gap A "),
+        "{}",
+        run.stderr
+    );
+
+    let run = listed("gap_step.lef");
+    assert_eq!(run.status, 1, "{}", run.stderr);
+    assert!(
+        run.stderr.contains("icsieve access: gap_step A crossing (0.240, 0.555) with L1M1_PR is blocked: its li1 reaches 0.003 um past the pin's li1\n"),
+        "{}",
+        run.stderr
+    );
+
+    let run = listed("gap_closed.lef");
+    passes(&run);
+    assert!(
+        run.stderr
+            .contains("icsieve access: gap_closed A crossing (0.240, 0.555) with L1M1_PR lands\n"),
+        "{}",
+        run.stderr
     );
 }
 
