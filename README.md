@@ -302,7 +302,9 @@ is named on standard error and not checked.
 
 For a failing pin, the finding names the nearest crossing (the best of those on the pin's li1, or else the one
 closest to it), the via that comes closest to landing there, and what blocks it. That is how far the via's li1
-reaches past the pin's li1, measured from its farthest corner, and the nearest met1 closer than met1.2. With
+reaches past the pin's li1, as the largest distance from any point of it to the pin's li1, rounded up to the next
+nanometre, and the nearest met1 closer than met1.2. A via is refused wherever any of its li1 lies outside the
+pin's li1, also where the pin is two rectangles with a gap under the via. With
 `--crossings`, `access` also lists each crossing on each pin's li1 on standard error, with the via that lands
 there or with what blocks the best one.
 
