@@ -41,7 +41,7 @@ run() {
         echo
         echo "## icsieve $name ${*//$kit\//}" | sed "s|$work/||g"
         echo "exit $status, $elapsed s of wall time"
-        grep -v -e ': reading ' -e ': checking ' "$work/stderr" | sed "s/^icsieve $name: //"
+        grep -v -e ': reading ' -e ': checked [0-9]* of ' "$work/stderr" | sed "s/^icsieve $name: //"
         sed "s|$kit/||g" "$work/stdout"
     } >> "$work/report"
 }

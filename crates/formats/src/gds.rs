@@ -1,6 +1,9 @@
 // GDS stream reading and writing
 
-use std::path::Path;
+use std::collections::HashSet;
+use std::fs::File;
+use std::io::{BufWriter, Write};
+use std::path::{Path, PathBuf};
 
 use gds21::{
     GdsArrayRef, GdsBoundary, GdsDateTimes, GdsElement, GdsError, GdsLibrary, GdsPath, GdsPoint,
@@ -8,11 +11,13 @@ use gds21::{
 };
 use geometry::{Point, Rect};
 
+use crate::caught::catch_quietly;
 use crate::{Cell, FormatError, GdsLayer, Label, Shape};
 
 const RECORD_BGNLIB: u8 = 0x01;
 const RECORD_ENDLIB: u8 = 0x04;
 const RECORD_BGNSTR: u8 = 0x05;
+const ENDLIB: [u8; 4] = [0x00, 0x04, RECORD_ENDLIB, 0x00];
 
 /// The contents of one GDS file, converted to nanometres.
 #[derive(Clone, Debug, PartialEq)]
@@ -229,16 +234,154 @@ pub fn write_gds(path: &Path, library: &str, cells: &[Cell]) -> Result<(), Forma
 
 /// Writes one structure per cell, each with the SREFs whose parent is its index in `cells`.
 ///
-/// Arrays are refused, and so is a reference to a name that no cell has.
+/// Arrays are refused, and so are a reference to a name that no cell has and a reference whose
+/// parent is not one of the cells.
 pub fn write_gds_with_references(
     path: &Path,
     library: &str,
     cells: &[Cell],
     references: &[Reference],
 ) -> Result<(), FormatError> {
-    let bytes = encode_library(library, cells, references)
-        .map_err(|message| FormatError::value(path, message))?;
-    std::fs::write(path, bytes).map_err(|error| FormatError::io(path, error))
+    // Each cell's references in one pass
+    let mut placed: Vec<Vec<&Reference>> = vec![Vec::new(); cells.len()];
+    for reference in references {
+        let Some(list) = placed.get_mut(reference.parent) else {
+            return Err(FormatError::value(
+                path,
+                format!(
+                    "a reference of {} names structure {} as its parent, but {} are written",
+                    reference.child,
+                    reference.parent,
+                    cells.len()
+                ),
+            ));
+        };
+        list.push(reference);
+    }
+
+    let mut writer = GdsStreamWriter::create(path, library)?;
+    for (cell, references) in cells.iter().zip(placed) {
+        writer.write(cell, references)?;
+    }
+    writer.finish()
+}
+
+/// A GDS file written one structure at a time, with a database unit of 1 nm and fixed dates.
+///
+/// The bytes are those of one library that holds every structure written, in the order written.
+/// The file is written under its name with `.partial` added and renamed by `finish`, so a write
+/// that fails leaves an earlier file of that name as it was.
+pub struct GdsStreamWriter {
+    path: PathBuf,
+    partial: PathBuf,
+    file: BufWriter<File>,
+    library: String,
+    header: usize,
+    structures: usize,
+    names: HashSet<String>,
+    /// Placing cell and placed name of each reference to a name not yet written.
+    awaited: Vec<(String, String)>,
+    finished: bool,
+}
+
+impl GdsStreamWriter {
+    /// Creates the file and writes the library's header.
+    pub fn create(path: &Path, library: &str) -> Result<GdsStreamWriter, FormatError> {
+        let mut partial = path.as_os_str().to_owned();
+        partial.push(".partial");
+        let partial = PathBuf::from(partial);
+        let file = File::create(&partial).map_err(|error| FormatError::io(path, error))?;
+        let mut writer = GdsStreamWriter {
+            path: path.to_path_buf(),
+            partial,
+            file: BufWriter::new(file),
+            library: library.to_string(),
+            header: 0,
+            structures: 0,
+            names: HashSet::new(),
+            awaited: Vec::new(),
+            finished: false,
+        };
+
+        // The header is the library without structures, less its ENDLIB
+        let bytes = writer.library_bytes(None)?;
+        writer.header = bytes.len() - ENDLIB.len();
+        writer.put(&bytes[..writer.header])?;
+        Ok(writer)
+    }
+
+    /// Writes the next structure with its SREFs, whose parent must be the structure's index.
+    ///
+    /// A placed name may be written later, and `finish` refuses a name that never is.
+    pub fn write<'a>(
+        &mut self,
+        cell: &Cell,
+        references: impl IntoIterator<Item = &'a Reference>,
+    ) -> Result<(), FormatError> {
+        let structure = encode_structure(
+            cell,
+            self.structures,
+            references,
+            &self.names,
+            &mut self.awaited,
+        )
+        .map_err(|message| FormatError::value(&self.path, message))?;
+        self.names.insert(cell.name.clone());
+        self.structures += 1;
+
+        // gds21 writes whole libraries only, so the structure is written as a library of its
+        // own, and the header and ENDLIB that every such library shares are cut off.
+        let bytes = self.library_bytes(Some(structure))?;
+        self.put(&bytes[self.header..bytes.len() - ENDLIB.len()])
+    }
+
+    /// Ends the library and gives the file its name.
+    pub fn finish(mut self) -> Result<(), FormatError> {
+        if let Some((parent, child)) = self
+            .awaited
+            .iter()
+            .find(|(_, child)| !self.names.contains(child))
+        {
+            return Err(FormatError::value(
+                &self.path,
+                format!("cell {parent} places {child}, which is not written"),
+            ));
+        }
+        self.put(&ENDLIB)?;
+        self.file
+            .flush()
+            .map_err(|error| FormatError::io(&self.path, error))?;
+        std::fs::rename(&self.partial, &self.path)
+            .map_err(|error| FormatError::io(&self.path, error))?;
+        self.finished = true;
+        Ok(())
+    }
+
+    fn library_bytes(&self, structure: Option<GdsStruct>) -> Result<Vec<u8>, FormatError> {
+        let mut gds = GdsLibrary::new(self.library.as_str());
+        gds.units = GdsUnits::new(1e-3, 1e-9);
+        gds.dates = fixed_dates();
+        gds.structs.extend(structure);
+        let mut bytes = Vec::new();
+        gds.write(&mut bytes)
+            .map_err(|error| FormatError::value(&self.path, error.to_string()))?;
+        Ok(bytes)
+    }
+
+    fn put(&mut self, bytes: &[u8]) -> Result<(), FormatError> {
+        self.file
+            .write_all(bytes)
+            .map_err(|error| FormatError::io(&self.path, error))
+    }
+}
+
+impl Drop for GdsStreamWriter {
+    // An unfinished file has no ENDLIB, so it is removed
+    fn drop(&mut self) {
+        if !self.finished {
+            let _ = std::fs::remove_file(&self.partial);
+        }
+    }
 }
 
 /// Reads every structure of a GDS file in file order.
@@ -362,114 +505,107 @@ fn element_coordinates(number: usize, element: &GdsElement) -> ElementCoordinate
     }
 }
 
-fn encode_library(
-    library: &str,
-    cells: &[Cell],
-    references: &[Reference],
-) -> Result<Vec<u8>, String> {
-    let mut gds = GdsLibrary::new(library);
-    gds.units = GdsUnits::new(1e-3, 1e-9);
-    gds.dates = fixed_dates();
+// One cell as a structure, a name placed before it is written kept in `awaited`
+fn encode_structure<'a>(
+    cell: &Cell,
+    index: usize,
+    references: impl IntoIterator<Item = &'a Reference>,
+    names: &HashSet<String>,
+    awaited: &mut Vec<(String, String)>,
+) -> Result<GdsStruct, String> {
+    let mut structure = GdsStruct::new(cell.name.as_str());
+    structure.dates = fixed_dates();
 
-    for (index, cell) in cells.iter().enumerate() {
-        let mut structure = GdsStruct::new(cell.name.as_str());
-        structure.dates = fixed_dates();
-
-        // Write shapes as closed boundaries
-        for (layer, shape) in &cell.shapes {
-            let corners = match shape {
-                Shape::Rect(rect) => vec![
-                    Point::new(rect.left, rect.bottom),
-                    Point::new(rect.right, rect.bottom),
-                    Point::new(rect.right, rect.top),
-                    Point::new(rect.left, rect.top),
-                ],
-                Shape::Polygon(points) => points.clone(),
-            };
-            if corners.len() < 3 {
-                return Err(format!(
-                    "cell {}: a polygon on {} has {} points",
-                    cell.name,
-                    layer,
-                    corners.len()
-                ));
-            }
-            let mut xy = corners
-                .iter()
-                .map(|point| {
-                    gds_point(point).map_err(|message| format!("cell {}: {}", cell.name, message))
-                })
-                .collect::<Result<Vec<_>, _>>()?;
-            xy.push(xy[0].clone());
-            structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
-                layer: layer.layer,
-                datatype: layer.datatype,
-                xy,
-                ..GdsBoundary::default()
-            }));
+    // Write shapes as closed boundaries
+    for (layer, shape) in &cell.shapes {
+        let corners = match shape {
+            Shape::Rect(rect) => vec![
+                Point::new(rect.left, rect.bottom),
+                Point::new(rect.right, rect.bottom),
+                Point::new(rect.right, rect.top),
+                Point::new(rect.left, rect.top),
+            ],
+            Shape::Polygon(points) => points.clone(),
+        };
+        if corners.len() < 3 {
+            return Err(format!(
+                "cell {}: a polygon on {} has {} points",
+                cell.name,
+                layer,
+                corners.len()
+            ));
         }
-
-        // Write labels as texts
-        for label in &cell.labels {
-            if label.text.is_empty() {
-                return Err(format!(
-                    "cell {}: a label on {} has no text",
-                    cell.name, label.layer
-                ));
-            }
-            let xy = gds_point(&label.at)
-                .map_err(|message| format!("cell {}: {}", cell.name, message))?;
-            structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: label.text.clone(),
-                layer: label.layer.layer,
-                texttype: label.layer.datatype,
-                xy,
-                ..GdsTextElem::default()
-            }));
-        }
-
-        // Write references as SREFs
-        for reference in references
+        let mut xy = corners
             .iter()
-            .filter(|reference| reference.parent == index)
-        {
-            if reference.array.is_some() {
-                return Err(format!(
-                    "cell {}: writing an array of {} is not supported",
-                    cell.name, reference.child
-                ));
-            }
-            if !cells.iter().any(|other| other.name == reference.child) {
-                return Err(format!(
-                    "cell {} places {}, which is not written",
-                    cell.name, reference.child
-                ));
-            }
-            if reference.rotation % 90 != 0 || reference.rotation >= 360 {
-                return Err(format!(
-                    "cell {}: a rotation of {} degrees is not a right angle",
-                    cell.name, reference.rotation
-                ));
-            }
-            let strans = (reference.mirror_x || reference.rotation != 0).then(|| GdsStrans {
-                reflected: reference.mirror_x,
-                angle: (reference.rotation != 0).then_some(reference.rotation as f64),
-                ..GdsStrans::default()
-            });
-            structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
-                name: reference.child.clone(),
-                xy: gds_point(&reference.origin)
-                    .map_err(|message| format!("cell {}: {}", cell.name, message))?,
-                strans,
-                ..GdsStructRef::default()
-            }));
-        }
-        gds.structs.push(structure);
+            .map(|point| {
+                gds_point(point).map_err(|message| format!("cell {}: {}", cell.name, message))
+            })
+            .collect::<Result<Vec<_>, _>>()?;
+        xy.push(xy[0].clone());
+        structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: layer.layer,
+            datatype: layer.datatype,
+            xy,
+            ..GdsBoundary::default()
+        }));
     }
 
-    let mut bytes = Vec::new();
-    gds.write(&mut bytes).map_err(|error| error.to_string())?;
-    Ok(bytes)
+    // Write labels as texts
+    for label in &cell.labels {
+        if label.text.is_empty() {
+            return Err(format!(
+                "cell {}: a label on {} has no text",
+                cell.name, label.layer
+            ));
+        }
+        let xy =
+            gds_point(&label.at).map_err(|message| format!("cell {}: {}", cell.name, message))?;
+        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: label.text.clone(),
+            layer: label.layer.layer,
+            texttype: label.layer.datatype,
+            xy,
+            ..GdsTextElem::default()
+        }));
+    }
+
+    // Write references as SREFs
+    for reference in references {
+        if reference.parent != index {
+            return Err(format!(
+                "cell {}: a reference of {} names structure {} as its parent, but this is structure {index}",
+                cell.name, reference.child, reference.parent
+            ));
+        }
+        if reference.array.is_some() {
+            return Err(format!(
+                "cell {}: writing an array of {} is not supported",
+                cell.name, reference.child
+            ));
+        }
+        if !names.contains(&reference.child) {
+            awaited.push((cell.name.clone(), reference.child.clone()));
+        }
+        if reference.rotation % 90 != 0 || reference.rotation >= 360 {
+            return Err(format!(
+                "cell {}: a rotation of {} degrees is not a right angle",
+                cell.name, reference.rotation
+            ));
+        }
+        let strans = (reference.mirror_x || reference.rotation != 0).then(|| GdsStrans {
+            reflected: reference.mirror_x,
+            angle: (reference.rotation != 0).then_some(reference.rotation as f64),
+            ..GdsStrans::default()
+        });
+        structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: reference.child.clone(),
+            xy: gds_point(&reference.origin)
+                .map_err(|message| format!("cell {}: {}", cell.name, message))?,
+            strans,
+            ..GdsStructRef::default()
+        }));
+    }
+    Ok(structure)
 }
 
 /// Every date is the Unix epoch, so that the same cells always give the same bytes.
@@ -539,7 +675,7 @@ fn is_calendar_time(values: [i16; 6]) -> bool {
 /// Decodes a stream with gds21, turning its panics into errors.
 /// gds21 0.2.0 panics on a string record without characters, such as an empty TEXT.
 fn decode_stream(bytes: Vec<u8>) -> Result<GdsLibrary, String> {
-    match std::panic::catch_unwind(move || GdsLibrary::from_bytes(bytes)) {
+    match catch_quietly(move || GdsLibrary::from_bytes(bytes)) {
         Ok(Ok(library)) => Ok(library),
         Ok(Err(error)) => Err(describe_error(error)),
         Err(_) => Err(

@@ -10,6 +10,7 @@ use lef21::{
     LefPinUse, LefPoint, LefPort, LefShape, LefSiteClass, LefSymmetry, LefUnits,
 };
 
+use crate::caught::catch_quietly;
 use crate::lef_pass_over::pass_over;
 use crate::FormatError;
 
@@ -100,7 +101,7 @@ pub fn read_lef(path: &Path) -> Result<LefLibrary, FormatError> {
 
     // Catch lef21's panics. lef21 0.2.0 uses character counts as byte offsets,
     // so non-ASCII text makes it panic.
-    let parsed = std::panic::catch_unwind(move || lef21::LefLibrary::open(owned));
+    let parsed = catch_quietly(move || lef21::LefLibrary::open(owned));
     drop(copy);
     let library = match parsed {
         Ok(Ok(library)) => library,

@@ -1,5 +1,6 @@
 // Layout file formats
 
+mod caught;
 mod error;
 mod gds;
 mod layout;
@@ -9,7 +10,7 @@ mod lef_pass_over;
 pub use error::FormatError;
 pub use gds::{
     read_gds, read_gds_coordinates, write_gds, write_gds_with_references, ElementCoordinates,
-    GdsCoordinates, GdsFile, Reference, ReferenceArray, StructureCoordinates,
+    GdsCoordinates, GdsFile, GdsStreamWriter, Reference, ReferenceArray, StructureCoordinates,
 };
 pub use layout::{Cell, GdsLayer, Label, Shape};
 pub use lef::{lef_text, read_lef, write_lef, LefLibrary, LefMacro, LefPin, LefSite};

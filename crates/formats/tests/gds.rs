@@ -3,11 +3,12 @@
 use std::path::PathBuf;
 
 use formats::{
-    read_gds, write_gds, write_gds_with_references, Cell, FormatError, GdsLayer, Reference, Shape,
+    read_gds, write_gds, write_gds_with_references, Cell, FormatError, GdsLayer, GdsStreamWriter,
+    Reference, Shape,
 };
 use gds21::{
-    GdsArrayRef, GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct,
-    GdsStructRef, GdsTextElem, GdsUnits,
+    GdsArrayRef, GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans,
+    GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
 };
 use geometry::{Point, Rect};
 
@@ -407,4 +408,162 @@ fn flattening_a_missing_or_cyclic_structure_fails() {
         .unwrap_err()
         .to_string();
     assert!(error.contains("nowhere"), "{error}");
+}
+
+// The bytes of gds21's write of one library of all the structures, each cell with its references
+fn one_library(cells: &[Cell], references: &[Reference]) -> Vec<u8> {
+    let epoch = || GdsDateTimes {
+        modified: Default::default(),
+        accessed: Default::default(),
+    };
+    let mut library = GdsLibrary::new("streamed");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = epoch();
+    for (index, cell) in cells.iter().enumerate() {
+        let mut structure = GdsStruct::new(cell.name.as_str());
+        structure.dates = epoch();
+        for (layer, shape) in &cell.shapes {
+            let mut corners = match shape {
+                Shape::Rect(rect) => vec![
+                    (rect.left, rect.bottom),
+                    (rect.right, rect.bottom),
+                    (rect.right, rect.top),
+                    (rect.left, rect.top),
+                ],
+                Shape::Polygon(points) => points.iter().map(|point| (point.x, point.y)).collect(),
+            };
+            corners.push(corners[0]);
+            structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+                layer: layer.layer,
+                datatype: layer.datatype,
+                xy: corners
+                    .iter()
+                    .map(|&(x, y)| GdsPoint::new(x as i32, y as i32))
+                    .collect(),
+                ..GdsBoundary::default()
+            }));
+        }
+        for label in &cell.labels {
+            structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: label.text.clone(),
+                layer: label.layer.layer,
+                texttype: label.layer.datatype,
+                xy: GdsPoint::new(label.at.x as i32, label.at.y as i32),
+                ..GdsTextElem::default()
+            }));
+        }
+        for reference in references
+            .iter()
+            .filter(|reference| reference.parent == index)
+        {
+            let turned = reference.mirror_x || reference.rotation != 0;
+            structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: reference.child.clone(),
+                xy: GdsPoint::new(reference.origin.x as i32, reference.origin.y as i32),
+                strans: turned.then(|| GdsStrans {
+                    reflected: reference.mirror_x,
+                    angle: (reference.rotation != 0).then_some(reference.rotation as f64),
+                    ..GdsStrans::default()
+                }),
+                ..GdsStructRef::default()
+            }));
+        }
+        library.structs.push(structure);
+    }
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).unwrap();
+    bytes
+}
+
+#[test]
+fn structures_written_one_at_a_time_equal_one_library_of_them() {
+    let mut leaf = Cell::new("leaf");
+    leaf.add_rect(LI1, Rect::new(0, 0, 10, 20));
+    let cells = [
+        sample_cell(),
+        Cell::new("early"),
+        leaf,
+        Cell::new("top"),
+        Cell::new("late"),
+    ];
+
+    // References of two parents interleaved, and one placed before it is written
+    let references = [
+        place(3, "sample", Point::new(0, 0), false, 0),
+        place(1, "late", Point::new(5, 5), false, 270),
+        place(3, "leaf", Point::new(700, 0), true, 180),
+        place(3, "late", Point::new(-40, 30), true, 0),
+        place(1, "leaf", Point::new(0, -5), false, 90),
+    ];
+    let path = scratch("streamed.gds");
+    write_gds_with_references(&path, "streamed", &cells, &references).unwrap();
+    let written = std::fs::read(&path).unwrap();
+    assert!(
+        written == one_library(&cells, &references),
+        "the bytes differ"
+    );
+
+    let file = read_gds(&path).unwrap();
+    let names: Vec<&str> = file.cells.iter().map(|cell| cell.name.as_str()).collect();
+    assert_eq!(names, ["sample", "early", "leaf", "top", "late"]);
+    let placed: Vec<(usize, &str)> = file
+        .references
+        .iter()
+        .map(|reference| (reference.parent, reference.child.as_str()))
+        .collect();
+    assert_eq!(
+        placed,
+        [
+            (1, "late"),
+            (1, "leaf"),
+            (3, "sample"),
+            (3, "leaf"),
+            (3, "late")
+        ]
+    );
+}
+
+#[test]
+fn a_reference_to_no_cell_or_from_no_parent_fails_and_keeps_the_earlier_file() {
+    let path = scratch("kept.gds");
+    let cells = [sample_cell(), Cell::new("top")];
+    write_gds(&path, "kept", &cells).unwrap();
+    let earlier = std::fs::read(&path).unwrap();
+    let partial = scratch("kept.gds.partial");
+
+    let nowhere = [place(1, "nowhere", Point::new(0, 0), false, 0)];
+    let error = write_gds_with_references(&path, "kept", &cells, &nowhere)
+        .unwrap_err()
+        .to_string();
+    assert!(
+        error.contains("cell top places nowhere, which is not written"),
+        "{error}"
+    );
+    assert_eq!(std::fs::read(&path).unwrap(), earlier);
+    assert!(!partial.exists());
+
+    let orphan = [place(2, "sample", Point::new(0, 0), false, 0)];
+    let error = write_gds_with_references(&path, "kept", &cells, &orphan)
+        .unwrap_err()
+        .to_string();
+    assert!(
+        error.contains("names structure 2 as its parent, but 2 are written"),
+        "{error}"
+    );
+    assert_eq!(std::fs::read(&path).unwrap(), earlier);
+
+    // A reference handed to the wrong structure of a stream
+    let mut writer = GdsStreamWriter::create(&path, "kept").unwrap();
+    writer.write(&cells[0], &[]).unwrap();
+    let error = writer
+        .write(&cells[1], &[place(0, "sample", Point::new(0, 0), false, 0)])
+        .unwrap_err()
+        .to_string();
+    assert!(
+        error.contains("names structure 0 as its parent, but this is structure 1"),
+        "{error}"
+    );
+    drop(writer);
+    assert_eq!(std::fs::read(&path).unwrap(), earlier);
+    assert!(!partial.exists());
 }

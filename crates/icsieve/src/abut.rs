@@ -12,7 +12,7 @@ use crate::seam::{
     check_seam, worst_of_each_rule, Fault, Group, Rail, RailLines, SeamFault, SeamRules, Side, FAR,
 };
 use crate::shapes::layer_regions;
-use crate::{micrometres, place, Finding, InputError, Report};
+use crate::{completes_a_tenth, micrometres, place, Finding, InputError, Report};
 
 /// A library cell in its own frame, the lower left corner of its areaid.standardc box at the origin.
 #[derive(Clone, Debug)]
@@ -862,7 +862,8 @@ impl Stack<'_> {
 /// Writes each side-by-side pair as a row of its own between two taps.
 ///
 /// Each row is a structure that places the tap, the left cell, the right cell and the tap again,
-/// and the file holds every cell's structure as it was read.
+/// and the file holds every cell's structure as it was read. The rows are written as they are
+/// laid, with a progress line at every tenth of them.
 pub fn write_rows(
     path: &Path,
     cells: &[LibraryCell],
@@ -876,16 +877,21 @@ pub fn write_rows(
         .iter()
         .filter(|cell| cell.height == site.height)
         .collect();
-    let mut structures: Vec<Cell> = cells.iter().map(|cell| cell.structure.clone()).collect();
-    for structure in &mut structures {
-        if structure.name.starts_with("row_") {
-            return Err(InputError(format!(
-                "the cell {} clashes with the names of the rows",
-                structure.name
-            )));
-        }
+    if let Some(cell) = cells
+        .iter()
+        .find(|cell| cell.structure.name.starts_with("row_"))
+    {
+        return Err(InputError(format!(
+            "the cell {} clashes with the names of the rows",
+            cell.structure.name
+        )));
     }
-    let mut references = Vec::new();
+
+    // The cells as read, then the rows
+    let mut writer = formats::GdsStreamWriter::create(path, "rows")?;
+    for cell in cells {
+        writer.write(&cell.structure, &[])?;
+    }
     let place_cell = |parent: usize, cell: &LibraryCell, flip: Flip, x: i64| -> Reference {
         let (origin_x, mirror_x, rotation) = match flip {
             Flip::North => (x - cell.frame.x, false, 0),
@@ -900,19 +906,22 @@ pub fn write_rows(
             array: None,
         }
     };
+    let total = 4 * row.len() * row.len();
     let mut count = 0;
+    let mut references = Vec::with_capacity(4);
     for left in &row {
         for right in &row {
             for left_flip in Flip::BOTH {
                 for right_flip in Flip::BOTH {
-                    let parent = structures.len();
-                    structures.push(Cell::new(&format!(
+                    let parent = cells.len() + count;
+                    let structure = Cell::new(&format!(
                         "row_{count:06}_{}_{}_{}_{}",
                         left.name,
                         left_flip.name(),
                         right.name,
                         right_flip.name()
-                    )));
+                    ));
+                    references.clear();
                     let mut x = 0;
                     for (cell, flip) in [
                         (tap_cell, Flip::North),
@@ -923,11 +932,15 @@ pub fn write_rows(
                         references.push(place_cell(parent, cell, flip, x));
                         x += cell.width;
                     }
+                    writer.write(&structure, &references)?;
                     count += 1;
+                    if completes_a_tenth(count, total) {
+                        eprintln!("icsieve abut: wrote {count} of {total} rows");
+                    }
                 }
             }
         }
     }
-    formats::write_gds_with_references(path, "rows", &structures, &references)?;
+    writer.finish()?;
     Ok(count)
 }

@@ -14,4 +14,4 @@ pub mod seam;
 pub mod shapes;
 pub mod wells;
 
-pub use finding::{micrometres, place, Finding, InputError, Report};
+pub use finding::{completes_a_tenth, micrometres, place, Finding, InputError, Report};

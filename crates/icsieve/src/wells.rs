@@ -9,7 +9,7 @@ use technology::{CifOperation, CifRule, MagicTech, Tap, TapReach, TechError};
 
 use crate::finding::{micrometres, place};
 use crate::shapes::layer_regions;
-use crate::{Finding, InputError, Report};
+use crate::{completes_a_tenth, Finding, InputError, Report};
 
 /// The CIF layer of style gdsii that holds deep nwell, which standard cells never draw.
 const DEEP_NWELL: &str = "DNWELL";
@@ -341,13 +341,14 @@ pub fn check_wells(path: &Path, tech: &MagicTech) -> Result<Report, InputError> 
     let nwell_rule = tech.cif_rule("nwell_missing_tap")?;
 
     let file = formats::read_gds(path)?;
+    let arrangements: Vec<usize> = file
+        .top_structures()
+        .into_iter()
+        .filter(|&index| file.references_in(index).next().is_some())
+        .collect();
     let mut report = Report::default();
-    for index in file.top_structures() {
-        if file.references_in(index).next().is_none() {
-            continue;
-        }
+    for (number, &index) in arrangements.iter().enumerate() {
         let name = &file.cells[index].name;
-        eprintln!("icsieve wells: checking {name}");
         let drawn = drawn_layers(&file, index, path)?;
         let types = Types::read(&drawn, &layers);
         if let Some(bounds) = types.deep_nwell.bbox() {
@@ -369,6 +370,13 @@ pub fn check_wells(path: &Path, tech: &MagicTech) -> Result<Report, InputError> 
             check_reach(name, reach, &values, &types, window, &mut report);
         }
         check_nwell_taps(name, &nwell_rule, &types, &mut report);
+        if completes_a_tenth(number + 1, arrangements.len()) {
+            eprintln!(
+                "icsieve wells: checked {} of {} arrangements",
+                number + 1,
+                arrangements.len()
+            );
+        }
     }
     Ok(report)
 }

@@ -553,6 +553,115 @@ fn written_rows_pass_wells_and_the_same_pair_without_taps_fails() {
     assert_eq!(run.status, 1, "{}", run.stdout);
 }
 
+// Each structure of a GDS file by name, each followed by its SREFs in file order
+fn structure_listing(path: &Path) -> String {
+    let file = formats::read_gds(path).unwrap();
+    let mut listing = String::new();
+    for (index, cell) in file.cells.iter().enumerate() {
+        listing.push_str(&format!("{}\n", cell.name));
+        for reference in file.references_in(index) {
+            listing.push_str(&format!(
+                "  {} at ({}, {}), mirrored {}, turned {}\n",
+                reference.child,
+                reference.origin.x,
+                reference.origin.y,
+                reference.mirror_x,
+                reference.rotation
+            ));
+        }
+    }
+    listing
+}
+
+#[test]
+fn rows_of_three_cells_are_the_listed_structures_and_references() {
+    let folder = scratch("abut-rows-listing");
+    let rows = folder.join("rows.gds");
+    let run = abut(
+        &folder,
+        &[frame("logic", 3), frame("nand", 2), tap_with_contacts()],
+        &["--write", text(&rows)],
+    );
+    assert_eq!(run.status, 0, "{}", run.stdout);
+    let listing = structure_listing(&rows);
+    let written = folder.join("rows.txt");
+    std::fs::write(&written, &listing).unwrap();
+    eprintln!("wrote the listing to {}", written.display());
+
+    let case =
+        std::fs::read_to_string(common::repository().join("tests/cases/abut/rows.txt")).unwrap();
+    let expected: String = case
+        .lines()
+        .skip(1)
+        .map(|line| format!("{line}\n"))
+        .collect();
+    assert!(listing == expected, "the rows differ from the case");
+
+    // Progress at every tenth of the 36 rows
+    let progress: Vec<&str> = run
+        .stderr
+        .lines()
+        .filter(|line| line.ends_with(" of 36 rows"))
+        .collect();
+    let counts = [4, 8, 11, 15, 18, 22, 26, 29, 33, 36];
+    let expected: Vec<String> = counts
+        .iter()
+        .map(|count| format!("icsieve abut: wrote {count} of 36 rows"))
+        .collect();
+    assert_eq!(progress, expected);
+}
+
+#[test]
+#[ignore = "abut --write writes each cell's own shapes and labels but neither the SREFs of a cell that places other structures nor those structures, so sky130_fd_sc_hd__macro_sparecell is written without its seven cells; reported to the lead"]
+fn a_cell_that_places_a_structure_is_written_with_it() {
+    let folder = scratch("abut-rows-hierarchy");
+    abut(&folder, &[frame("logic", 3), tap_with_contacts()], &[]);
+
+    // logic again, its diffusion in a structure of its own
+    let mut inner = Cell::new("inner");
+    inner.add_rect(layers().diff, Rect::new(200, 500, 1240, 1000));
+    let placing = formats::Reference {
+        parent: 1,
+        child: "inner".to_string(),
+        origin: geometry::Point::new(0, 0),
+        mirror_x: false,
+        rotation: 0,
+        array: None,
+    };
+    formats::write_gds_with_references(
+        &folder.join("gds").join("logic.gds"),
+        "cases",
+        &[inner, frame("logic", 3)],
+        &[placing],
+    )
+    .unwrap();
+
+    let rows = folder.join("rows.gds");
+    let run = icsieve(&[
+        "abut",
+        text(&folder.join("gds")),
+        "--site",
+        "test_site",
+        "--site-lef",
+        text(&folder.join("site.lef")),
+        "--cells",
+        text(&folder.join("library.toml")),
+        "--tap",
+        "test_tap",
+        "--write",
+        text(&rows),
+    ]);
+    assert!(run.status == 0 || run.status == 1, "{}", run.stderr);
+    let file = formats::read_gds(&rows).unwrap();
+    let (logic, _) = file.cells_named("logic").next().unwrap();
+    let placed: Vec<&str> = file
+        .references_in(logic)
+        .map(|reference| reference.child.as_str())
+        .collect();
+    assert_eq!(placed, ["inner"]);
+    assert!(file.cells_named("inner").next().is_some());
+}
+
 // The test tap with licons under li1 on both taps, tied to the rails
 fn tap_with_contacts() -> Cell {
     let mut cell = tap("test_tap");

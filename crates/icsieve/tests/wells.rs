@@ -372,6 +372,45 @@ fn unreadable_files_exit_2() {
 }
 
 #[test]
+fn progress_counts_the_arrangements_at_every_tenth() {
+    let folder = scratch("wells-progress");
+    let path = folder.join("rows.gds");
+    let mut cells = vec![p_tap("tap", 0, 0), ndiff("device"), Cell::new("lone")];
+    let mut references = Vec::new();
+    for number in 0..12 {
+        cells.push(Cell::new(&format!("row_{number}")));
+        for (child, x) in [("tap", 0), ("device", 1000)] {
+            references.push(Reference {
+                parent: cells.len() - 1,
+                child: child.to_string(),
+                origin: Point::new(x, 0),
+                mirror_x: false,
+                rotation: 0,
+                array: None,
+            });
+        }
+    }
+    formats::write_gds_with_references(&path, "cases", &cells, &references).unwrap();
+    let run = wells(&path);
+    assert_eq!(run.status, 0, "{}", run.stderr);
+    let progress: Vec<&str> = run
+        .stderr
+        .lines()
+        .filter(|line| line.contains(" of 12 "))
+        .collect();
+    let expected: Vec<String> = [2, 3, 4, 5, 6, 8, 9, 10, 11, 12]
+        .iter()
+        .map(|count| format!("icsieve wells: checked {count} of 12 arrangements"))
+        .collect();
+    assert_eq!(progress, expected);
+    assert!(
+        run.stderr.contains("checked 12 arrangements"),
+        "{}",
+        run.stderr
+    );
+}
+
+#[test]
 fn a_file_of_lone_cells_checks_nothing() {
     let folder = scratch("wells-lone");
     let path = folder.join("lone.gds");
