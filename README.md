@@ -481,6 +481,28 @@ to 1 nm and at `abut`'s place, and marks nothing else there. On the 300 sampled 
 metal area. A run on the same sample while the script was written placed that marker on an m1 island inside
 sky130_fd_sc_hd__tapvgnd2_1, clear of both its side edges, so it is a fault of that cell alone.
 
+`abut --write` writes each row as it lays it and prints `icsieve abut: wrote N of M rows` at every tenth of the
+rows, so the time it takes grows in proportion to the rows. The rows of the whole library, 739,600 of them, fill a
+file of 247 MB. Before commit 4772d50 the writer compared every structure with every reference, so its time grew
+with the square of the rows, and it held every row in memory until it had encoded them all. The table gives one
+run of each with `--jobs 8` on this machine, which other work shared. The lists take every 20th, 10th
+and 5th MACRO of the kit's LEF, counting from the first, leave out the one lpflow_lsbuf cell that each of them
+picks and add the tap, which gives 22, 44 and 88 cells. The writing is the time between the stacked pass's line
+and the `wrote N rows` line on standard error. Both commits wrote the same bytes for each of the three lists. The
+run of the whole library on commit 42a61fb was stopped by `timeout 900` while it was still writing. It held 588 MB
+at the stop and left no file.
+
+| run | commit | rows | file size (MB) | wall time (s) | writing (s) | peak memory (MB) |
+|---|---|---|---|---|---|---|
+| 22 cells | 42a61fb | 1,936 | 0.81 | 0.49 | 0.04 | 25.8 |
+| 22 cells | 4772d50 | 1,936 | 0.81 | 0.49 | 0.02 | 24.8 |
+| 44 cells | 42a61fb | 7,744 | 2.92 | 1.68 | 0.99 | 33.9 |
+| 44 cells | 4772d50 | 7,744 | 2.92 | 0.89 | 0.10 | 27.0 |
+| 88 cells | 42a61fb | 30,976 | 10.96 | 20.01 | 18.31 | 81.4 |
+| 88 cells | 4772d50 | 30,976 | 10.96 | 2.13 | 0.43 | 34.2 |
+| whole library, 430 cells | 42a61fb | 739,600 | no file | 900, stopped | over 887, stopped | 588 at the stop |
+| whole library, 430 cells | 4772d50 | 739,600 | 247.2 | 13.39 | 6.29 | 101.6 |
+
 ## The library
 
 | cell | function | sites | area (µm²) | devices (W/L in µm) |
@@ -1048,6 +1070,7 @@ on the whole of sky130_fd_sc_hd.
 | `second_calculation`, input capacitance | The second calculation compares each pin's capacitance, and its rise and fall capacitance are nearly equal, so it cannot tell them apart if they are swapped. |
 | `formats` LEF test of a missing number | lef21 0.2.0 names the line of the token after the missing number, so the error points one line late. The test stands, marked ignored, until the reader can name the right line. |
 | `lefgds` test `a_layout_without_a_boundary_fails_size` | `lefgds` takes the areaid.standardc box as a cell's outline and compares the boundary layer (235/4) only where one is drawn, because hd's cells draw none. A layout that lacks the boundary layer therefore passes. The test stands, marked ignored. |
+| `abut` test `a_cell_that_places_a_structure_is_written_with_it` | `abut --write` writes each cell's own shapes and labels but neither the structures that a cell places nor its references to them. sky130_fd_sc_hd__macro_sparecell places seven cells, so its rows hold only its own shapes. The test stands, marked ignored. |
 | sign-off's lvs on a tap with no device | In the trial that the section on icsv describes, lvs passed a schematic of icsv_tap whose four ports meet nothing ("0 devices and 4 ports match"), although Magic extracts the tap as two nets, VPB with VPWR and VNB with VGND. A schematic that leaves out a tie passes lvs there. `signoff` cannot be changed here, and the tap's schematic keeps both ties. |
 
 ## Packages
