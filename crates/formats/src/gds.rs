@@ -1,6 +1,6 @@
 // GDS stream reading and writing
 
-use std::collections::HashSet;
+use std::collections::{HashMap, HashSet};
 use std::fs::File;
 use std::io::{BufWriter, Write};
 use std::path::{Path, PathBuf};
@@ -49,21 +49,79 @@ impl GdsFile {
 
     /// Indices of the structures that no other structure places, in file order.
     pub fn top_structures(&self) -> Vec<usize> {
+        let placed: HashSet<&str> = self
+            .references
+            .iter()
+            .map(|reference| reference.child.as_str())
+            .collect();
         (0..self.cells.len())
-            .filter(|&index| {
-                let name = &self.cells[index].name;
-                !self
-                    .references
-                    .iter()
-                    .any(|reference| &reference.child == name)
-            })
+            .filter(|&index| !placed.contains(self.cells[index].name.as_str()))
             .collect()
+    }
+
+    /// Lookups by name and by parent, built once for a file with many structures.
+    pub fn index(&self) -> GdsIndex<'_> {
+        let mut first = HashMap::with_capacity(self.cells.len());
+        for (index, cell) in self.cells.iter().enumerate() {
+            first.entry(cell.name.as_str()).or_insert(index);
+        }
+        let mut placed_in = vec![Vec::new(); self.cells.len()];
+        for (number, reference) in self.references.iter().enumerate() {
+            if let Some(list) = placed_in.get_mut(reference.parent) {
+                list.push(number);
+            }
+        }
+        GdsIndex {
+            file: self,
+            first,
+            placed_in,
+        }
     }
 
     /// The shapes of the structure at `index` with every placed structure's shapes, in its coordinates.
     ///
     /// A placed name stands for the first structure of that name. A name that no structure has,
     /// and a structure that places itself at any depth, are errors.
+    pub fn flattened(&self, index: usize) -> Result<Vec<(GdsLayer, Shape)>, String> {
+        self.index().flattened(index)
+    }
+
+    /// The shapes and labels of the structure at `index` with those of every placed structure.
+    pub fn flattened_with_labels(
+        &self,
+        index: usize,
+    ) -> Result<(Vec<(GdsLayer, Shape)>, Vec<Label>), String> {
+        self.index().flattened_with_labels(index)
+    }
+}
+
+/// A file's structures by name and the references that each one places.
+///
+/// Each lookup takes constant time, so flattening every row of a large file takes time in
+/// proportion to the file. The index borrows the file, which therefore cannot change under it.
+pub struct GdsIndex<'a> {
+    file: &'a GdsFile,
+    first: HashMap<&'a str, usize>,
+    placed_in: Vec<Vec<usize>>,
+}
+
+impl<'a> GdsIndex<'a> {
+    /// The references placed in the structure at `index`, in file order.
+    pub fn references_in(&self, index: usize) -> impl Iterator<Item = &'a Reference> + '_ {
+        self.placed_in
+            .get(index)
+            .into_iter()
+            .flatten()
+            .map(|&number| &self.file.references[number])
+    }
+
+    /// The first structure of a name.
+    pub fn first_named(&self, name: &str) -> Option<usize> {
+        self.first.get(name).copied()
+    }
+
+    /// The shapes of the structure at `index` with every placed structure's shapes, as
+    /// `GdsFile::flattened` gives them.
     pub fn flattened(&self, index: usize) -> Result<Vec<(GdsLayer, Shape)>, String> {
         Ok(self.flattened_with_labels(index)?.0)
     }
@@ -86,17 +144,15 @@ impl GdsFile {
         path: &mut Vec<usize>,
         flat: &mut (Vec<(GdsLayer, Shape)>, Vec<Label>),
     ) -> Result<(), String> {
+        let cells = &self.file.cells;
         if path.contains(&index) {
-            return Err(format!(
-                "structure {} places itself",
-                self.cells[index].name
-            ));
+            return Err(format!("structure {} places itself", cells[index].name));
         }
         path.push(index);
-        for (layer, shape) in &self.cells[index].shapes {
+        for (layer, shape) in &cells[index].shapes {
             flat.0.push((*layer, placement.shape(shape)));
         }
-        for label in &self.cells[index].labels {
+        for label in &cells[index].labels {
             flat.1.push(Label {
                 layer: label.layer,
                 text: label.text.clone(),
@@ -104,10 +160,10 @@ impl GdsFile {
             });
         }
         for reference in self.references_in(index) {
-            let Some((child, _)) = self.cells_named(&reference.child).next() else {
+            let Some(child) = self.first_named(&reference.child) else {
                 return Err(format!(
                     "structure {} places {}, which the file does not hold",
-                    self.cells[index].name, reference.child
+                    cells[index].name, reference.child
                 ));
             };
             for origin in reference.origins() {

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
-use formats::{Cell, GdsFile, Reference, Shape};
+use formats::{Cell, GdsFile, GdsIndex, Reference, Shape};
 use geometry::{Point, Rect, Region};
 
 use crate::seam::{
@@ -22,8 +22,10 @@ pub struct LibraryCell {
     pub height: i64,
     /// One region for each rule layer.
     pub regions: Vec<Region>,
-    /// The structure as read, and the corner of its areaid.standardc box.
-    pub structure: Cell,
+    /// The structure as read with its SREFs, then every structure that it places at any depth.
+    /// Each SREF's parent is left at 0, since the writer numbers the structures.
+    pub hierarchy: Vec<(Cell, Vec<Reference>)>,
+    /// The corner of its areaid.standardc box.
     pub frame: Point,
 }
 
@@ -97,6 +99,7 @@ pub fn load_cells(
         eprintln!("icsieve abut: reading {}", file.display());
         loaded.push(formats::read_gds(file)?);
     }
+    let lookups: Vec<GdsIndex> = loaded.iter().map(GdsFile::index).collect();
     let mut cells = Vec::with_capacity(expected.len());
     for name in expected {
         let found = loaded.iter().enumerate().find_map(|(number, file)| {
@@ -114,13 +117,13 @@ pub fn load_cells(
                     .join(", ")
             )));
         };
-        let file = &loaded[number];
-        let shapes = file
+        let lookup = &lookups[number];
+        let shapes = lookup
             .flattened(index)
             .map_err(|message| InputError(format!("{}: {message}", files[number].display())))?;
         cells.push(library_cell(
             name,
-            file.cells[index].clone(),
+            hierarchy(&loaded[number], lookup, index),
             &shapes,
             rules,
         )?);
@@ -128,9 +131,40 @@ pub fn load_cells(
     Ok(cells)
 }
 
+/// A structure with its SREFs, then each structure that it places at any depth, once.
+///
+/// Flattening has already refused a name that the file lacks and a structure that places itself.
+fn hierarchy(file: &GdsFile, lookup: &GdsIndex, top: usize) -> Vec<(Cell, Vec<Reference>)> {
+    let mut order = vec![top];
+    let mut next = 0;
+    while next < order.len() {
+        for reference in lookup.references_in(order[next]) {
+            if let Some(child) = lookup.first_named(&reference.child) {
+                if !order.contains(&child) {
+                    order.push(child);
+                }
+            }
+        }
+        next += 1;
+    }
+    order
+        .into_iter()
+        .map(|index| {
+            let references = lookup
+                .references_in(index)
+                .map(|reference| Reference {
+                    parent: 0,
+                    ..reference.clone()
+                })
+                .collect();
+            (file.cells[index].clone(), references)
+        })
+        .collect()
+}
+
 fn library_cell(
     name: &str,
-    structure: Cell,
+    hierarchy: Vec<(Cell, Vec<Reference>)>,
     shapes: &[(formats::GdsLayer, Shape)],
     rules: &SeamRules,
 ) -> Result<LibraryCell, InputError> {
@@ -158,7 +192,7 @@ fn library_cell(
         width: frame.width(),
         height: frame.height(),
         regions,
-        structure,
+        hierarchy,
         frame: Point::new(frame.left, frame.bottom),
     })
 }
@@ -877,20 +911,43 @@ pub fn write_rows(
         .iter()
         .filter(|cell| cell.height == site.height)
         .collect();
-    if let Some(cell) = cells
+    if let Some((structure, _)) = cells
         .iter()
-        .find(|cell| cell.structure.name.starts_with("row_"))
+        .flat_map(|cell| &cell.hierarchy)
+        .find(|(structure, _)| structure.name.starts_with("row_"))
     {
         return Err(InputError(format!(
-            "the cell {} clashes with the names of the rows",
-            cell.structure.name
+            "the structure {} clashes with the names of the rows",
+            structure.name
         )));
     }
 
-    // The cells as read, then the rows
+    // The cells as read with what they place, each name once, then the rows
     let mut writer = formats::GdsStreamWriter::create(path, "rows")?;
+    let mut written: HashMap<&str, (&str, (&Cell, &[Reference]))> = HashMap::new();
+    let mut structures = 0;
     for cell in cells {
-        writer.write(&cell.structure, &[])?;
+        for (structure, references) in &cell.hierarchy {
+            if let Some((first, same_name)) = written.get(structure.name.as_str()) {
+                if *same_name != (structure, references.as_slice()) {
+                    return Err(InputError(format!(
+                        "{} and {} each hold a different structure named {}, which one file cannot hold",
+                        first, cell.name, structure.name
+                    )));
+                }
+                continue;
+            }
+            let placed: Vec<Reference> = references
+                .iter()
+                .map(|reference| Reference {
+                    parent: structures,
+                    ..reference.clone()
+                })
+                .collect();
+            writer.write(structure, &placed)?;
+            written.insert(&structure.name, (&cell.name, (structure, references)));
+            structures += 1;
+        }
     }
     let place_cell = |parent: usize, cell: &LibraryCell, flip: Flip, x: i64| -> Reference {
         let (origin_x, mirror_x, rotation) = match flip {
@@ -913,7 +970,7 @@ pub fn write_rows(
         for right in &row {
             for left_flip in Flip::BOTH {
                 for right_flip in Flip::BOTH {
-                    let parent = cells.len() + count;
+                    let parent = structures + count;
                     let structure = Cell::new(&format!(
                         "row_{count:06}_{}_{}_{}_{}",
                         left.name,

@@ -662,12 +662,24 @@ fn run(command: Command) -> Result<(Report, String), InputError> {
         Command::Wells { gds, tech } => {
             let tech = read_tech(tech)?;
             eprintln!("icsieve wells: reading {}", gds.display());
-            let report = icsieve::wells::check_wells(&gds, &tech)?;
-            let summary = format!(
+            let run = icsieve::wells::check_wells(&gds, &tech)?;
+            let mut summary = format!(
                 "checked {}",
-                count(report.subjects, "arrangement", "arrangements")
+                count(run.report.subjects, "arrangement", "arrangements")
             );
-            Ok((report, summary))
+            if !run.lone.is_empty() {
+                summary.push_str(&format!(
+                    "; {} that place nothing, such as {}, are no subjects, since a lone cell is tapped by its row",
+                    count(run.lone.len(), "top structure", "top structures"),
+                    run.lone.iter().take(3).cloned().collect::<Vec<_>>().join(", ")
+                ));
+            }
+            if run.report.subjects == 0 {
+                summary.push_str(
+                    "; wells checks rows and blocks that place cells, such as the rows that icsieve abut --write lays or a routed block",
+                );
+            }
+            Ok((run.report, summary))
         }
     }
 }

@@ -3,7 +3,7 @@
 use std::collections::HashMap;
 use std::path::Path;
 
-use formats::{GdsFile, GdsLayer};
+use formats::{GdsIndex, GdsLayer};
 use geometry::{Rect, Region};
 use technology::{CifOperation, CifRule, MagicTech, Tap, TapReach, TechError};
 
@@ -327,11 +327,18 @@ fn words(tap: Tap) -> Words {
     }
 }
 
+/// What wells found, and the top structures that were no subjects.
+pub struct WellsRun {
+    pub report: Report,
+    /// Top structures that place nothing, such as the cells of a library.
+    pub lone: Vec<String>,
+}
+
 /// Checks the arrangements of a GDS file for diffusion beyond tap reach and nwells without a tap.
 ///
 /// The subjects are the top structures that place at least one other structure. A lone cell is
 /// not checked, since a cell is tapped by the taps of its row.
-pub fn check_wells(path: &Path, tech: &MagicTech) -> Result<Report, InputError> {
+pub fn check_wells(path: &Path, tech: &MagicTech) -> Result<WellsRun, InputError> {
     let layers = Layers::read(tech)?;
     let mut plan = Plan::default();
     let reaches = [
@@ -341,15 +348,15 @@ pub fn check_wells(path: &Path, tech: &MagicTech) -> Result<Report, InputError> 
     let nwell_rule = tech.cif_rule("nwell_missing_tap")?;
 
     let file = formats::read_gds(path)?;
-    let arrangements: Vec<usize> = file
+    let lookup = file.index();
+    let (arrangements, lone): (Vec<usize>, Vec<usize>) = file
         .top_structures()
         .into_iter()
-        .filter(|&index| file.references_in(index).next().is_some())
-        .collect();
+        .partition(|&index| lookup.references_in(index).next().is_some());
     let mut report = Report::default();
     for (number, &index) in arrangements.iter().enumerate() {
         let name = &file.cells[index].name;
-        let drawn = drawn_layers(&file, index, path)?;
+        let drawn = drawn_layers(&lookup, &file.cells[index].name, index, path)?;
         let types = Types::read(&drawn, &layers);
         if let Some(bounds) = types.deep_nwell.bbox() {
             return Err(InputError(format!(
@@ -378,17 +385,21 @@ pub fn check_wells(path: &Path, tech: &MagicTech) -> Result<Report, InputError> 
             );
         }
     }
-    Ok(report)
+    let lone = lone
+        .into_iter()
+        .map(|index| file.cells[index].name.clone())
+        .collect();
+    Ok(WellsRun { report, lone })
 }
 
 /// The drawn shapes of a structure and all it places, merged by layer.
 fn drawn_layers(
-    file: &GdsFile,
+    lookup: &GdsIndex,
+    name: &str,
     index: usize,
     path: &Path,
 ) -> Result<HashMap<GdsLayer, Region>, InputError> {
-    let name = &file.cells[index].name;
-    let shapes = file
+    let shapes = lookup
         .flattened(index)
         .map_err(|reason| InputError(format!("{}: {reason}", path.display())))?;
     layer_regions(name, &shapes)

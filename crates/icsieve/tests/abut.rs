@@ -612,7 +612,6 @@ fn rows_of_three_cells_are_the_listed_structures_and_references() {
 }
 
 #[test]
-#[ignore = "abut --write writes each cell's own shapes and labels but neither the SREFs of a cell that places other structures nor those structures, so sky130_fd_sc_hd__macro_sparecell is written without its seven cells; reported to the lead"]
 fn a_cell_that_places_a_structure_is_written_with_it() {
     let folder = scratch("abut-rows-hierarchy");
     abut(&folder, &[frame("logic", 3), tap_with_contacts()], &[]);
@@ -660,6 +659,61 @@ fn a_cell_that_places_a_structure_is_written_with_it() {
         .collect();
     assert_eq!(placed, ["inner"]);
     assert!(file.cells_named("inner").next().is_some());
+}
+
+#[test]
+fn two_cells_that_place_different_structures_of_one_name_cannot_be_written() {
+    let folder = scratch("abut-rows-clash");
+    abut(
+        &folder,
+        &[frame("logic", 3), frame("other", 2), tap_with_contacts()],
+        &[],
+    );
+
+    // logic and other each place a structure named inner, with different diffusion
+    for (name, sites, right) in [("logic", 3, 1240), ("other", 2, 760)] {
+        let mut inner = Cell::new("inner");
+        inner.add_rect(layers().diff, Rect::new(200, 500, right, 1000));
+        let placing = formats::Reference {
+            parent: 1,
+            child: "inner".to_string(),
+            origin: geometry::Point::new(0, 0),
+            mirror_x: false,
+            rotation: 0,
+            array: None,
+        };
+        formats::write_gds_with_references(
+            &folder.join("gds").join(format!("{name}.gds")),
+            "cases",
+            &[inner, frame(name, sites)],
+            &[placing],
+        )
+        .unwrap();
+    }
+
+    let rows = folder.join("rows.gds");
+    let run = icsieve(&[
+        "abut",
+        text(&folder.join("gds")),
+        "--site",
+        "test_site",
+        "--site-lef",
+        text(&folder.join("site.lef")),
+        "--cells",
+        text(&folder.join("library.toml")),
+        "--tap",
+        "test_tap",
+        "--write",
+        text(&rows),
+    ]);
+    assert_eq!(run.status, 2, "{}", run.stderr);
+    assert!(
+        run.stderr
+            .contains("logic and other each hold a different structure named inner"),
+        "{}",
+        run.stderr
+    );
+    assert!(!rows.exists());
 }
 
 // The test tap with licons under li1 on both taps, tied to the rails
