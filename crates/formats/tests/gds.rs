@@ -394,6 +394,36 @@ fn written_references_flatten_through_mirror_and_rotation() {
 }
 
 #[test]
+fn the_index_gives_the_file_order_of_references_and_the_first_of_two_names() {
+    let mut first = Cell::new("leaf");
+    first.add_rect(LI1, Rect::new(0, 0, 10, 20));
+    let mut second = Cell::new("leaf");
+    second.add_rect(LI1, Rect::new(0, 0, 30, 30));
+    let cells = [first, Cell::new("top"), second];
+
+    // Two placements in top, the later one first in x
+    let references = [
+        place(1, "leaf", Point::new(100, 0), false, 0),
+        place(1, "leaf", Point::new(0, 0), false, 0),
+    ];
+    let path = scratch("index.gds");
+    write_gds_with_references(&path, "index", &cells, &references).unwrap();
+    let file = read_gds(&path).unwrap();
+    let lookup = file.index();
+    let origins: Vec<i64> = lookup
+        .references_in(1)
+        .map(|reference| reference.origin.x)
+        .collect();
+    assert_eq!(origins, [100, 0]);
+    assert_eq!(lookup.references_in(0).count(), 0);
+    assert_eq!(lookup.references_in(7).count(), 0);
+    assert_eq!(lookup.first_named("leaf"), Some(0));
+    assert_eq!(lookup.first_named("nowhere"), None);
+    assert_eq!(lookup.flattened(1).unwrap(), file.flattened(1).unwrap());
+    assert_eq!(lookup.flattened(1).unwrap().len(), 2);
+}
+
+#[test]
 fn flattening_a_missing_or_cyclic_structure_fails() {
     let cells = [Cell::new("loop"), Cell::new("orphan")];
     let references = [place(0, "loop", Point::new(0, 0), false, 0)];

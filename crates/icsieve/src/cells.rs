@@ -22,11 +22,16 @@ struct Entry {
     name: String,
 }
 
-/// The list that `--cells` names, or the project's own list where it exists.
-pub fn cell_list(given: Option<PathBuf>) -> Option<PathBuf> {
+/// The list that `--cells` names, or the project's own list where it exists, which is then
+/// named on standard error.
+pub fn cell_list(command: &str, given: Option<PathBuf>) -> Option<PathBuf> {
     given.or_else(|| {
         let default = PathBuf::from(DEFAULT_LIST);
-        default.is_file().then_some(default)
+        if !default.is_file() {
+            return None;
+        }
+        eprintln!("icsieve {command}: reading the cell list {DEFAULT_LIST}, the default; --cells names another");
+        Some(default)
     })
 }
 
@@ -114,8 +119,9 @@ fn names_by_line(list: &Path, text: &str) -> Result<Vec<String>, InputError> {
 
 /// Each input file as it is, and for each folder the file `NAME.EXTENSION` of every listed cell.
 ///
-/// A folder needs the list, and a listed cell with no file is an error. `form` shows how the
-/// command is typed with a list, for the message when there is none.
+/// A folder needs the list that `--cells` gives, or else the default list, and a listed cell with
+/// no file is an error. `form` shows how the command is typed with a list, for the message when
+/// there is none.
 pub fn input_files(
     command: &str,
     inputs: &[PathBuf],
@@ -132,10 +138,10 @@ pub fn input_files(
             files.push(input.clone());
             continue;
         }
-        let Some(list) = list else {
+        let Some(list) = cell_list(command, list.map(Path::to_path_buf)) else {
             return Err(list_needed(command, input, form));
         };
-        for name in expected_cells(list)? {
+        for name in expected_cells(&list)? {
             let file = input.join(format!("{name}.{extension}"));
             if !file.is_file() {
                 return Err(InputError(format!(

@@ -197,10 +197,16 @@ fn read_tech(path: Option<PathBuf>) -> Result<MagicTech, InputError> {
 /// The project's own site LEF, read where `--site-lef` is not given and the file exists.
 const DEFAULT_SITE_LEF: &str = "lef/icsv_site.lef";
 
-fn site_lef_or_default(given: Option<PathBuf>) -> Option<PathBuf> {
+fn site_lef_or_default(command: &str, given: Option<PathBuf>) -> Option<PathBuf> {
     given.or_else(|| {
         let default = PathBuf::from(DEFAULT_SITE_LEF);
-        default.is_file().then_some(default)
+        if !default.is_file() {
+            return None;
+        }
+        eprintln!(
+            "icsieve {command}: reading the site LEF {DEFAULT_SITE_LEF}, the default; --site-lef names another"
+        );
+        Some(default)
     })
 }
 
@@ -213,7 +219,7 @@ fn site_names(sites: &[LefSite]) -> String {
 }
 
 fn read_site(path: Option<PathBuf>, name: &str) -> Result<(Site, PathBuf), InputError> {
-    let Some(path) = site_lef_or_default(path) else {
+    let Some(path) = site_lef_or_default("abut", path) else {
         return Err(InputError(format!(
             "--site {name} needs --site-lef LEF, a LEF file that defines it, such as the library's technology LEF; the default {DEFAULT_SITE_LEF} does not exist here"
         )));
@@ -322,7 +328,7 @@ fn run_lefgds(
         )));
     }
     check_order(&lef, &gds)?;
-    let list = cell_list(library.cells);
+    let list = library.cells;
     let (macros, mut sites) = read_macros(
         "lefgds",
         std::slice::from_ref(&lef),
@@ -332,7 +338,7 @@ fn run_lefgds(
 
     // Sites from the cells' own LEF, then from --site-lef
     let mut site_files = vec![lef.display().to_string()];
-    if let Some(path) = site_lef_or_default(site_lef) {
+    if let Some(path) = site_lef_or_default("lefgds", site_lef) {
         sites.extend(formats::read_lef(&path)?.sites);
         site_files.push(format!("{} (--site-lef)", path.display()));
     }
@@ -436,7 +442,7 @@ fn run_access(
     };
     eprintln!("icsieve access: reading the tracks {}", tracks.display());
     let rules = AccessRules::read(&tech, &TechLef::read(&tech_lef)?, &Tracks::read(&tracks)?)?;
-    let list = cell_list(library.cells);
+    let list = library.cells;
     let (macros, _) = read_macros(
         "access",
         &inputs,
@@ -513,7 +519,7 @@ fn run_abut(arguments: AbutArguments) -> Result<(Report, String), InputError> {
     let rules = SeamRules::read(&tech, &deck)?;
 
     // The list, the site and the tap, before any cell is read
-    let Some(list) = cell_list(library.cells) else {
+    let Some(list) = cell_list("abut", library.cells) else {
         return Err(list_needed(
             "abut",
             &inputs[0],
@@ -600,7 +606,7 @@ fn run(command: Command) -> Result<(Report, String), InputError> {
         }
         Command::Grid { inputs, library } => {
             let tech = read_tech(library.tech)?;
-            let list = cell_list(library.cells);
+            let list = library.cells;
             let files = input_files(
                 "grid",
                 &inputs,
@@ -624,7 +630,7 @@ fn run(command: Command) -> Result<(Report, String), InputError> {
             outside_standard_cell,
         } => {
             let tech = read_tech(library.tech)?;
-            let list = cell_list(library.cells);
+            let list = library.cells;
             let files = input_files(
                 "models",
                 &inputs,

@@ -4,7 +4,8 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use common::{exits_2, hd, icsieve, icsieve_in, scratch, text, Run};
+use common::{cell, exits_2, hd, icsieve, icsieve_in, scratch, text, write_cells, Run};
+use geometry::Rect;
 
 fn merged_gds() -> PathBuf {
     hd().join("gds/sky130_fd_sc_hd.gds")
@@ -84,6 +85,7 @@ fn the_project_list_is_the_default_where_it_exists_and_the_message_names_the_opt
     refused_with(
         &run,
         &[
+            "reading the cell list cells/library.toml, the default; --cells names another",
             "cells/library.toml lists icsv_inv_1, but",
             "sky130_fd_sc_hd/gds/icsv_inv_1.gds does not exist",
             "with --cells",
@@ -232,6 +234,7 @@ fn a_site_that_the_macros_do_not_stand_on_is_refused_before_the_passes() {
     refused_with(
         &run,
         &[
+            "reading the site LEF lef/icsv_site.lef, the default; --site-lef names another",
             "sky130_fd_sc_hd.lef stand on SITE unithd, unithddbl, but --site is icsv_333 from lef/icsv_site.lef",
             "give --site unithd",
         ],
@@ -372,6 +375,41 @@ fn the_summary_counts_findings_by_rule_in_the_singular_and_plural() {
     assert!(
         run.stderr
             .contains("checked 446 structures in 1 file on a 5 nm grid; 16 findings: x.1b 16"),
+        "{}",
+        run.stderr
+    );
+}
+
+#[test]
+fn wells_says_that_it_checks_rows_and_names_the_lone_cells() {
+    // A library of lone cells, as a merged GDS holds them
+    let folder = scratch("another-wells");
+    let gds = folder.join("cells.gds");
+    write_cells(
+        &gds,
+        &[
+            cell("first", Rect::new(0, 0, 170, 170)),
+            cell("second", Rect::new(0, 0, 340, 170)),
+        ],
+    );
+    let run = icsieve_in(&folder, &["wells", text(&gds)]);
+    refused_with(
+        &run,
+        &[
+            "checked 0 arrangements; 2 top structures that place nothing, such as first, second, are no subjects",
+            "wells checks rows and blocks that place cells, such as the rows that icsieve abut --write lays",
+            "nothing was checked",
+        ],
+    );
+
+    // The kit's merged GDS, whose one arrangement is the spare-cell macro
+    let merged = merged_gds();
+    let run = icsieve(&["wells", text(&merged)]);
+    assert_eq!(run.status, 1, "{}", run.stderr);
+    assert!(
+        run.stderr.contains(
+            "checked 1 arrangement; 441 top structures that place nothing, such as sky130_fd_sc_hd__or4bb_4"
+        ),
         "{}",
         run.stderr
     );

@@ -16,14 +16,41 @@ row cell. All seven icsieve commands are written, `names`, `grid`, `models`, `ab
 `access`, and they run on icsv in `make check` and on sky130_fd_sc_hd in `make hd-report`. `signoff/pending` lists
 every cell, view and figure that is still to come.
 
-You run icsieve on the files as the kit and your library ship them. This checks every seam of sky130_fd_sc_hd,
-with the site taken from the kit's own tech LEF:
+You run icsieve on the files that a library ships, from any folder. Build it with `cargo build --release` and put
+`target/release` on your `PATH`. These lines check the kit's sky130_fd_sc_hd, one line for each command. `wells`
+checks rows, so the line before it has `abut --write` lay rows of a few cells, each pair between two taps.
 
 ```
 hd=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd
-target/release/icsieve abut $hd/gds/sky130_fd_sc_hd.gds --cells $hd/lef/sky130_fd_sc_hd.lef \
-    --site unithd --site-lef $hd/techlef/sky130_fd_sc_hd__nom.tlef --tap sky130_fd_sc_hd__tapvpwrvgnd_1
+icsieve names $hd/gds/sky130_fd_sc_hd.gds
+icsieve grid $hd/gds/sky130_fd_sc_hd.gds
+icsieve models $hd/cdl/sky130_fd_sc_hd.cdl $hd/spice/sky130_fd_sc_hd.spice
+icsieve abut $hd/gds/sky130_fd_sc_hd.gds --cells $hd/lef/sky130_fd_sc_hd.lef --site unithd --site-lef $hd/techlef/sky130_fd_sc_hd__nom.tlef
+printf '%s\n' sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__tapvpwrvgnd_1 > rows.txt
+icsieve abut $hd/gds/sky130_fd_sc_hd.gds --cells rows.txt --site unithd --site-lef $hd/techlef/sky130_fd_sc_hd__nom.tlef --tap sky130_fd_sc_hd__tapvpwrvgnd_1 --write rows.gds
+icsieve wells rows.gds
+icsieve lefgds $hd/lef/sky130_fd_sc_hd.lef $hd/gds/sky130_fd_sc_hd.gds --site-lef $hd/techlef/sky130_fd_sc_hd__nom.tlef
+icsieve access $hd/lef/sky130_fd_sc_hd.lef --tracks $PDK_ROOT/$PDK/libs.tech/openlane/sky130_fd_sc_hd/tracks.info --tech-lef $hd/techlef/sky130_fd_sc_hd__nom.tlef
 ```
+
+Each line was run as written, from an empty folder outside the project, with the release build of commit COMMIT.
+The findings are those of the section on sky130_fd_sc_hd.
+
+| command | exit status | summary on standard error |
+|---|---|---|
+| `names` | 0 | 446 structure names, 0 findings |
+| `grid` | 1 | 446 structures, 16 findings (x.1b 16) |
+| `models` | 0 | 13,747 devices in the CDL and the SPICE, 0 findings |
+| `abut` | 1 | 430 cells in 739,600 seams side by side and 17,534,540 stackings, 156 findings (npc.2 156) |
+| `abut --write` | 0 | 5 cells, 100 rows written, 0 findings |
+| `wells` | 0 | 100 arrangements, 0 findings |
+| `lefgds` | 0 | 437 cells with 3,526 pins, 0 findings |
+| `access` | 1 | 1,763 signal pins of 437 cells, 160 findings (access 160) |
+
+Without `--cells`, `--site-lef` or `--tech-lef`, a command reads the project's own `cells/library.toml`,
+`lef/icsv_site.lef` or the kit's hd technology LEF where it exists, and says on standard error which file it read.
+Where the file does not exist, it stops and names the option that you must give. `access` also takes the flow's
+`$FLOW_HOME/platforms/sky130hd/make_tracks.tcl` as its tracks file, with the same findings.
 
 This checks the model of every device in icsv's schematics:
 
@@ -510,6 +537,24 @@ at the stop and left no file.
 | 88 cells | 4772d50 | 30,976 | 10.96 | 2.13 | 0.43 | 34.2 |
 | whole library, 430 cells | 42a61fb | 739,600 | no file | 900, stopped | over 887, stopped | 588 at the stop |
 | whole library, 430 cells | 4772d50 | 739,600 | 247.2 | 13.39 | 6.29 | 101.6 |
+
+Each cell is written with the structures that it places, once for each name, so the rows of
+sky130_fd_sc_hd__macro_sparecell hold its seven cells. Two cells that place different structures of one name
+stop the run, since one file cannot hold both.
+
+`wells` looks up each row's cells and references through an index of the file, so its time also grows in
+proportion to the rows. Before commit e7c3cd5 each row's flattening searched every reference and every structure
+name of the file. The table gives one run of `wells` on the rows of the three lists above, the two builds taken
+in turn on this machine while other work shared it.
+
+| rows | commit | wall time (s) | peak memory (MB) |
+|---|---|---|---|
+| 1,936 | 81eedbb | 2.29 | 16.2 |
+| 1,936 | e7c3cd5 | 1.28 | 16.5 |
+| 7,744 | 81eedbb | 11.42 | 50.2 |
+| 7,744 | e7c3cd5 | 6.05 | 50.6 |
+| 30,976 | 81eedbb | 149.32 | 183.9 |
+| 30,976 | e7c3cd5 | 27.05 | 183.4 |
 
 ## The library
 
@@ -1078,7 +1123,6 @@ on the whole of sky130_fd_sc_hd.
 | `second_calculation`, input capacitance | The second calculation compares each pin's capacitance, and its rise and fall capacitance are nearly equal, so it cannot tell them apart if they are swapped. |
 | `formats` LEF test of a missing number | lef21 0.2.0 names the line of the token after the missing number, so the error points one line late. The test stands, marked ignored, until the reader can name the right line. |
 | `lefgds` test `a_layout_without_a_boundary_fails_size` | `lefgds` takes the areaid.standardc box as a cell's outline and compares the boundary layer (235/4) only where one is drawn, because hd's cells draw none. A layout that lacks the boundary layer therefore passes. The test stands, marked ignored. |
-| `abut` test `a_cell_that_places_a_structure_is_written_with_it` | `abut --write` writes each cell's own shapes and labels but neither the structures that a cell places nor its references to them. sky130_fd_sc_hd__macro_sparecell places seven cells, so its rows hold only its own shapes. The test stands, marked ignored. |
 | sign-off's lvs on a tap with no device | In the trial that the section on icsv describes, lvs passed a schematic of icsv_tap whose four ports meet nothing ("0 devices and 4 ports match"), although Magic extracts the tap as two nets, VPB with VPWR and VNB with VGND. A schematic that leaves out a tie passes lvs there. `signoff` cannot be changed here, and the tap's schematic keeps both ties. |
 
 ## Packages
