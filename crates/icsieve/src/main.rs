@@ -239,10 +239,11 @@ fn read_site(path: Option<PathBuf>, name: &str) -> Result<(Site, PathBuf), Input
     Ok((site, path))
 }
 
-/// Stops a run on a LEF cell list whose macros stand on other sites than `--site`.
-fn check_list_site(list: &Path, site: &str, site_lef: &Path) -> Result<(), InputError> {
+/// The cells of abut's list. A LEF list is read once, and refused when its macros stand on other
+/// sites than `--site`.
+fn abut_cells(list: &Path, site: &str, site_lef: &Path) -> Result<Vec<String>, InputError> {
     if list.extension().is_none_or(|extension| extension != "lef") {
-        return Ok(());
+        return expected_cells(list);
     }
     let library = formats::read_lef(list)?;
     let mut named: Vec<&str> = Vec::new();
@@ -251,16 +252,19 @@ fn check_list_site(list: &Path, site: &str, site_lef: &Path) -> Result<(), Input
             named.push(&cell.site);
         }
     }
-    if named.is_empty() || named.contains(&site) {
-        return Ok(());
+    if !named.is_empty() && !named.contains(&site) {
+        return Err(InputError(format!(
+            "the macros of {} stand on SITE {}, but --site is {site} from {}; give --site {} and a --site-lef that defines it",
+            list.display(),
+            named.join(", "),
+            site_lef.display(),
+            named[0]
+        )));
     }
-    Err(InputError(format!(
-        "the macros of {} stand on SITE {}, but --site is {site} from {}; give --site {} and a --site-lef that defines it",
-        list.display(),
-        named.join(", "),
-        site_lef.display(),
-        named[0]
-    )))
+    if library.macros.is_empty() {
+        return Err(InputError(format!("{} lists no cells", list.display())));
+    }
+    Ok(library.macros.into_iter().map(|cell| cell.name).collect())
 }
 
 // The macros of LEF files, or of NAME.lef in a folder for every listed cell
@@ -527,8 +531,7 @@ fn run_abut(arguments: AbutArguments) -> Result<(Report, String), InputError> {
         ));
     };
     let (site, site_file) = read_site(site_lef, &site_name)?;
-    check_list_site(&list, &site_name, &site_file)?;
-    let expected = expected_cells(&list)?;
+    let expected = abut_cells(&list, &site_name, &site_file)?;
     if write.is_some() && !expected.contains(&tap) {
         return Err(InputError(format!(
             "the tap {tap} (--tap) is not one of the cells of {}, and --write puts a tap at each end of a row; name the library's tap cell with --tap",
