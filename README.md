@@ -33,7 +33,7 @@ icsieve lefgds $hd/lef/sky130_fd_sc_hd.lef $hd/gds/sky130_fd_sc_hd.gds --site-le
 icsieve access $hd/lef/sky130_fd_sc_hd.lef --tracks $PDK_ROOT/$PDK/libs.tech/openlane/sky130_fd_sc_hd/tracks.info --tech-lef $hd/techlef/sky130_fd_sc_hd__nom.tlef
 ```
 
-Each line was run as written, from an empty folder outside the project, with the release build of commit COMMIT.
+Each line was run as written, from an empty folder outside the project, with the release build of commit 204ac5b.
 The findings are those of the section on sky130_fd_sc_hd.
 
 | command | exit status | summary on standard error |
