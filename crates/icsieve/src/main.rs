@@ -408,12 +408,7 @@ fn run_lefgds(
         summary.push_str(&format!(
             "; not checked are the shapes of {} on layers other than li1 and met1, such as {}",
             count(unchecked.len(), "pin", "pins"),
-            unchecked
-                .iter()
-                .take(3)
-                .cloned()
-                .collect::<Vec<_>>()
-                .join(", ")
+            first_three(&unchecked)
         ));
     }
     Ok((report, summary))
@@ -493,12 +488,7 @@ fn run_access(
         summary.push_str(&format!(
             "; checked only as placed N, as their crossings move when flipped, are {} such as {}",
             count(flipped.len(), "cell", "cells"),
-            flipped
-                .iter()
-                .take(3)
-                .cloned()
-                .collect::<Vec<_>>()
-                .join(", ")
+            first_three(&flipped)
         ));
     }
     Ok((report, summary))
@@ -680,7 +670,7 @@ fn run(command: Command) -> Result<(Report, String), InputError> {
                 summary.push_str(&format!(
                     "; {} that place nothing, such as {}, are no subjects, since a lone cell is tapped by its row",
                     count(run.lone.len(), "top structure", "top structures"),
-                    run.lone.iter().take(3).cloned().collect::<Vec<_>>().join(", ")
+                    first_three(&run.lone)
                 ));
             }
             if run.report.subjects == 0 {
@@ -691,6 +681,11 @@ fn run(command: Command) -> Result<(Report, String), InputError> {
             Ok((run.report, summary))
         }
     }
+}
+
+/// The first three names of a list, for a summary.
+fn first_three(names: &[String]) -> String {
+    names.iter().take(3).cloned().collect::<Vec<_>>().join(", ")
 }
 
 /// A count with its noun, such as `1 finding` or `2 findings`.

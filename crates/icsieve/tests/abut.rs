@@ -611,14 +611,10 @@ fn rows_of_three_cells_are_the_listed_structures_and_references() {
     assert_eq!(progress, expected);
 }
 
-#[test]
-fn a_cell_that_places_a_structure_is_written_with_it() {
-    let folder = scratch("abut-rows-hierarchy");
-    abut(&folder, &[frame("logic", 3), tap_with_contacts()], &[]);
-
-    // logic again, its diffusion in a structure of its own
+// A frame cell whose diffusion lies in a structure named inner, which it places
+fn write_placing(folder: &Path, name: &str, sites: i64, diffusion_right: i64) {
     let mut inner = Cell::new("inner");
-    inner.add_rect(layers().diff, Rect::new(200, 500, 1240, 1000));
+    inner.add_rect(layers().diff, Rect::new(200, 500, diffusion_right, 1000));
     let placing = formats::Reference {
         parent: 1,
         child: "inner".to_string(),
@@ -628,13 +624,16 @@ fn a_cell_that_places_a_structure_is_written_with_it() {
         array: None,
     };
     formats::write_gds_with_references(
-        &folder.join("gds").join("logic.gds"),
+        &folder.join("gds").join(format!("{name}.gds")),
         "cases",
-        &[inner, frame("logic", 3)],
+        &[inner, frame(name, sites)],
         &[placing],
     )
     .unwrap();
+}
 
+// Rows of the cells that abut last wrote into the folder
+fn write_rows_of(folder: &Path) -> (Run, PathBuf) {
     let rows = folder.join("rows.gds");
     let run = icsieve(&[
         "abut",
@@ -650,6 +649,18 @@ fn a_cell_that_places_a_structure_is_written_with_it() {
         "--write",
         text(&rows),
     ]);
+    (run, rows)
+}
+
+#[test]
+fn a_cell_that_places_a_structure_is_written_with_it() {
+    let folder = scratch("abut-rows-hierarchy");
+    abut(&folder, &[frame("logic", 3), tap_with_contacts()], &[]);
+
+    // logic again, its diffusion in a structure of its own
+    write_placing(&folder, "logic", 3, 1240);
+
+    let (run, rows) = write_rows_of(&folder);
     assert!(run.status == 0 || run.status == 1, "{}", run.stderr);
     let file = formats::read_gds(&rows).unwrap();
     let (logic, _) = file.cells_named("logic").next().unwrap();
@@ -671,41 +682,10 @@ fn two_cells_that_place_different_structures_of_one_name_cannot_be_written() {
     );
 
     // logic and other each place a structure named inner, with different diffusion
-    for (name, sites, right) in [("logic", 3, 1240), ("other", 2, 760)] {
-        let mut inner = Cell::new("inner");
-        inner.add_rect(layers().diff, Rect::new(200, 500, right, 1000));
-        let placing = formats::Reference {
-            parent: 1,
-            child: "inner".to_string(),
-            origin: geometry::Point::new(0, 0),
-            mirror_x: false,
-            rotation: 0,
-            array: None,
-        };
-        formats::write_gds_with_references(
-            &folder.join("gds").join(format!("{name}.gds")),
-            "cases",
-            &[inner, frame(name, sites)],
-            &[placing],
-        )
-        .unwrap();
-    }
+    write_placing(&folder, "logic", 3, 1240);
+    write_placing(&folder, "other", 2, 760);
 
-    let rows = folder.join("rows.gds");
-    let run = icsieve(&[
-        "abut",
-        text(&folder.join("gds")),
-        "--site",
-        "test_site",
-        "--site-lef",
-        text(&folder.join("site.lef")),
-        "--cells",
-        text(&folder.join("library.toml")),
-        "--tap",
-        "test_tap",
-        "--write",
-        text(&rows),
-    ]);
+    let (run, rows) = write_rows_of(&folder);
     assert_eq!(run.status, 2, "{}", run.stderr);
     assert!(
         run.stderr
