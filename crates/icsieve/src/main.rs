@@ -15,9 +15,8 @@ use technology::{KlayoutDeck, MagicTech, TechLef, Tracks};
 
 /// Checks for SKY130 standard-cell libraries: faults that a cell checked alone does not show.
 ///
-/// Each command prints one line per finding on standard output, and its progress on standard
-/// error. The exit status is 0 when nothing was found, 1 on any finding, and 2 when an input is
-/// missing or cannot be read, when a listed cell has no file, or when nothing was checked.
+/// Each command prints one line per finding on standard output, and its progress and a summary
+/// on standard error.
 #[derive(Parser)]
 #[command(name = "icsieve", version, after_help = EXIT_STATUS)]
 struct Arguments {

@@ -783,6 +783,14 @@ fn a_cell_without_a_frame_or_of_part_sites_exits_2() {
     let run = abut(&scratch("abut-odd"), &[odd, tap("test_tap")], &[]);
     assert_eq!(run.status, 2);
     assert!(run.stderr.contains("not a whole number"), "{}", run.stderr);
+    assert!(
+        run.stderr.contains("the site is SITE test_site of ")
+            && run
+                .stderr
+                .contains("site.lef, set by --site and --site-lef"),
+        "{}",
+        run.stderr
+    );
 }
 
 #[test]
