@@ -1116,6 +1116,18 @@ on the whole of sky130_fd_sc_hd.
 | sign-off's `faults` check, eleven entries, from sign-off's own report | 224 |
 | whole `.ci/run` | 716 |
 
+Messages for users of other libraries, the access gap fix, the make_tracks reader, the linear row writer and the
+indexed `wells` came next. A clean clone of commit fefe555, held to 2 cores with an empty HOME while other work ran
+on the remaining cores, took 1,108 s in all, from the step times that `.ci/run` printed and the log's last write.
+
+| step | 2 cores (s) |
+|---|---|
+| install and build, crates fetched into an empty HOME | 238 |
+| `make hd-report` | 56 |
+| `make check` | 814 |
+| sign-off's `faults` check, eleven entries, from sign-off's own report | 359 |
+| whole `.ci/run` | 1,108 |
+
 ## Known misses
 
 | test | what it shows |
