@@ -575,15 +575,7 @@ fn encode_structure<'a>(
 
     // Write shapes as closed boundaries
     for (layer, shape) in &cell.shapes {
-        let corners = match shape {
-            Shape::Rect(rect) => vec![
-                Point::new(rect.left, rect.bottom),
-                Point::new(rect.right, rect.bottom),
-                Point::new(rect.right, rect.top),
-                Point::new(rect.left, rect.top),
-            ],
-            Shape::Polygon(points) => points.clone(),
-        };
+        let corners = shape.outline();
         if corners.len() < 3 {
             return Err(format!(
                 "cell {}: a polygon on {} has {} points",

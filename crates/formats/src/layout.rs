@@ -28,6 +28,21 @@ pub enum Shape {
     Polygon(Vec<Point>),
 }
 
+impl Shape {
+    /// The corners in order, a rectangle's from its lower left corner counter-clockwise.
+    pub fn outline(&self) -> Vec<Point> {
+        match self {
+            Shape::Rect(rect) => vec![
+                Point::new(rect.left, rect.bottom),
+                Point::new(rect.right, rect.bottom),
+                Point::new(rect.right, rect.top),
+                Point::new(rect.left, rect.top),
+            ],
+            Shape::Polygon(points) => points.clone(),
+        }
+    }
+}
+
 /// A text label at a point.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Label {

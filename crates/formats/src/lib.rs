@@ -11,7 +11,8 @@ mod lef_pass_over;
 pub use error::FormatError;
 pub use gds::{
     read_gds, read_gds_coordinates, write_gds, write_gds_with_references, ElementCoordinates,
-    GdsCoordinates, GdsFile, GdsIndex, GdsStreamWriter, Reference, ReferenceArray, StructureCoordinates,
+    GdsCoordinates, GdsFile, GdsIndex, GdsStreamWriter, Reference, ReferenceArray,
+    StructureCoordinates,
 };
 pub use kind::{file_kind, kind_of, FileKind, GDS_HEADER};
 pub use layout::{Cell, GdsLayer, Label, Shape};

@@ -453,15 +453,11 @@ fn one_library(cells: &[Cell], references: &[Reference]) -> Vec<u8> {
         let mut structure = GdsStruct::new(cell.name.as_str());
         structure.dates = epoch();
         for (layer, shape) in &cell.shapes {
-            let mut corners = match shape {
-                Shape::Rect(rect) => vec![
-                    (rect.left, rect.bottom),
-                    (rect.right, rect.bottom),
-                    (rect.right, rect.top),
-                    (rect.left, rect.top),
-                ],
-                Shape::Polygon(points) => points.iter().map(|point| (point.x, point.y)).collect(),
-            };
+            let mut corners: Vec<(i64, i64)> = shape
+                .outline()
+                .iter()
+                .map(|point| (point.x, point.y))
+                .collect();
             corners.push(corners[0]);
             structure.elems.push(GdsElement::GdsBoundary(GdsBoundary {
                 layer: layer.layer,

@@ -3,7 +3,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use formats::{GdsFile, GdsLayer, Shape};
+use formats::{GdsFile, GdsLayer};
 
 use crate::finding::place;
 use crate::{Finding, InputError, Report};
@@ -111,15 +111,11 @@ fn elements(file: &GdsFile, index: usize) -> Vec<Element> {
     let cell = &file.cells[index];
     let mut elements = Vec::new();
     for (layer, shape) in &cell.shapes {
-        let points: Vec<(i64, i64)> = match shape {
-            Shape::Rect(rect) => vec![
-                (rect.left, rect.bottom),
-                (rect.right, rect.bottom),
-                (rect.right, rect.top),
-                (rect.left, rect.top),
-            ],
-            Shape::Polygon(points) => points.iter().map(|point| (point.x, point.y)).collect(),
-        };
+        let points: Vec<(i64, i64)> = shape
+            .outline()
+            .iter()
+            .map(|point| (point.x, point.y))
+            .collect();
         elements.push(Element::Shape {
             layer: *layer,
             points: canonical_outline(&points),
