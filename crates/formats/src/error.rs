@@ -42,16 +42,16 @@ impl FormatError {
         }
     }
 
-    /// An error when `path` does not hold `wanted`, which is called `expected` in words.
-    ///
-    /// A missing file passes, so that the reader's own error names it.
+    /// An error when the bytes read from `path` are not of the kind `wanted`, which is called
+    /// `expected` in words. The bytes already read are judged, so that a pipe is read once.
     pub(crate) fn expect_kind(
         path: &Path,
+        bytes: &[u8],
         wanted: FileKind,
         expected: &'static str,
     ) -> Result<(), FormatError> {
-        let found = crate::file_kind(path);
-        if found == wanted || found == FileKind::Missing {
+        let found = crate::kind_of(bytes);
+        if found == wanted {
             return Ok(());
         }
         Err(FormatError::Kind {
@@ -59,6 +59,18 @@ impl FormatError {
             expected,
             found,
         })
+    }
+
+    /// The bytes of a file, or an error that says a folder is not one.
+    pub(crate) fn read_bytes(path: &Path, expected: &'static str) -> Result<Vec<u8>, FormatError> {
+        if path.is_dir() {
+            return Err(FormatError::Kind {
+                path: path.to_path_buf(),
+                expected,
+                found: FileKind::Folder,
+            });
+        }
+        std::fs::read(path).map_err(|error| FormatError::io(path, error))
     }
 
     pub(crate) fn value(path: &Path, message: impl Into<String>) -> FormatError {

@@ -517,8 +517,8 @@ pub fn read_gds_coordinates(path: &Path) -> Result<GdsCoordinates, FormatError> 
 
 /// Decodes a file with gds21 and finds its database unit as an exact ratio of nanometres.
 fn read_library(path: &Path) -> Result<(GdsLibrary, Scale), FormatError> {
-    FormatError::expect_kind(path, crate::FileKind::Gds, "a GDS file")?;
-    let mut bytes = std::fs::read(path).map_err(|error| FormatError::io(path, error))?;
+    let mut bytes = FormatError::read_bytes(path, "a GDS file")?;
+    FormatError::expect_kind(path, &bytes, crate::FileKind::Gds, "a GDS file")?;
     replace_impossible_dates(&mut bytes);
     let library = decode_stream(bytes).map_err(|message| FormatError::gds(path, message))?;
     let meters = library.units.db_unit();

@@ -35,9 +35,15 @@ impl FileKind {
 pub const GDS_HEADER: [u8; 4] = [0x00, 0x06, 0x00, 0x02];
 
 /// Tells what `path` holds from its first 4 KiB.
+///
+/// A pipe or device is not opened, since a sample would take bytes that its reader needs, and
+/// is told as missing.
 pub fn file_kind(path: &Path) -> FileKind {
     if path.is_dir() {
         return FileKind::Folder;
+    }
+    if !path.is_file() {
+        return FileKind::Missing;
     }
     let Ok(mut file) = std::fs::File::open(path) else {
         return FileKind::Missing;

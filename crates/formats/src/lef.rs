@@ -88,8 +88,9 @@ pub fn lef_text(macros: &[LefMacro], sites: &[LefSite]) -> Result<String, Format
 /// without SIZE and any coordinate that is not a whole nanometre. A syntax error carries the line
 /// where lef21 stopped, which is the line of the token after a missing value.
 pub fn read_lef(path: &Path) -> Result<LefLibrary, FormatError> {
-    FormatError::expect_kind(path, crate::FileKind::Text, "a LEF file")?;
-    let text = std::fs::read_to_string(path).map_err(|error| FormatError::io(path, error))?;
+    let bytes = FormatError::read_bytes(path, "a LEF file")?;
+    FormatError::expect_kind(path, &bytes, crate::FileKind::Text, "a LEF file")?;
+    let text = String::from_utf8(bytes).map_err(|error| FormatError::io(path, error))?;
     let kept = pass_over(&text).map_err(|error| FormatError::Lef {
         path: path.to_path_buf(),
         line: Some(error.line),

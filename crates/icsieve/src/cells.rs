@@ -132,7 +132,7 @@ pub fn input_files(
     let mut files = Vec::new();
     for input in inputs {
         if !input.is_dir() {
-            if !input.is_file() {
+            if !input.exists() {
                 return Err(InputError(format!("{} does not exist", input.display())));
             }
             files.push(input.clone());

@@ -414,3 +414,33 @@ fn wells_says_that_it_checks_rows_and_names_the_lone_cells() {
         run.stderr
     );
 }
+
+#[test]
+fn a_file_given_through_a_pipe_is_read_whole() {
+    let folder = scratch("another-pipe");
+    let gds = folder.join("cells.gds");
+    write_cells(&gds, &[cell("first", Rect::new(0, 0, 170, 170))]);
+    let lef = common::repository().join("tests/cases/access/enclosed.lef");
+    let binary = env!("CARGO_BIN_EXE_icsieve");
+
+    // Process substitution hands each command a pipe, which can be read once only
+    for (command, input, summary) in [
+        ("names", &gds, "checked 1 structure name; 0 findings"),
+        ("grid", &gds, "checked 1 structure in 1 file"),
+        ("access", &lef, "checked 1 signal pin of 1 cell"),
+    ] {
+        let mut line = format!("{binary} {command} <(cat {})", text(input));
+        if command == "access" {
+            line.push_str(" --tracks tests/cases/access/tracks.info");
+        }
+        eprintln!("running {line}");
+        let output = std::process::Command::new("bash")
+            .args(["-c", &line])
+            .current_dir(common::repository())
+            .output()
+            .expect("bash runs");
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(0), "{stderr}");
+        assert!(stderr.contains(summary), "{stderr}");
+    }
+}
