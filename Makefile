@@ -88,9 +88,12 @@ block-wells: block $(ICSIEVE)
 hd-report: $(ICSIEVE)
 	ICSIEVE=$(ICSIEVE) bash crates/icsieve/hd_report.sh doc/hd_findings.txt
 
-# Some tests read the characterised views and the routed block, so they run after both
+# Some tests read the characterised views and the routed block, so they run after both. The
+# guide's links, make targets and paths are checked with them.
 test: block
 	$(CARGO) test --release --locked
+	python3 tests/docs/check_links.py
+	bash tests/docs/test_check_links.sh
 
 # The sky130hs platform with the icsv cells and tracks, in build/platform/icsv
 platform: characterise $(TRACKS)

@@ -95,7 +95,7 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
        take 59 to 64 minutes on 2 cores.
      - costs time
      - The kit cells run at tt only, at the points that the datasheet prints, with their own budget row.
-     - the CI timing per step in the README, measured by each issue that adds a step
+     - the CI timing per step in the guide's page on verification, measured by each issue that adds a step
    * - 10
      - A gate contact over the end contact column, at x = 0.175 to 0.345 µm, puts npc at x = 0.075 µm. Against
        its mirror the npc gap is 0.150 µm where npc.2 needs 0.27 µm, and a poly head with 0.08 µm enclosure

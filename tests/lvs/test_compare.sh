@@ -14,8 +14,7 @@ work=$root/build/lvs_test
 rm -rf "$work"
 mkdir -p "$work"
 
-passed=0
-failed=0
+source "$root/tests/harness.sh"
 
 # Fresh copy for one case
 copy() {
@@ -24,23 +23,6 @@ copy() {
     cp -r cells "$case_root/"
     cp -r tests/lvs tests/cases "$case_root/tests/"
     cp -r build/gds "$case_root/build/"
-}
-
-# Run a command in a case's copy and check its exit status and output
-expect() {
-    local name=$1 status=$2 text=$3
-    shift 3
-    local case_root=$work/$name
-    local actual=0
-    echo "test: $name"
-    (cd "$case_root" && "$@") > "$case_root/output.log" 2>&1 || actual=$?
-    if [ "$actual" -eq "$status" ] && grep -qF -- "$text" "$case_root/output.log"; then
-        passed=$((passed + 1))
-        echo "test: $name passed"
-    else
-        failed=$((failed + 1))
-        echo "test: $name FAILED with exit $actual where $status and '$text' were expected, see $case_root/output.log"
-    fi
 }
 
 # Shim folder holding one stand-in netgen, or links to the real tools
@@ -120,5 +102,4 @@ chmod +x "$work/garbled_report/shims/netgen"
 expect garbled_report 1 "lvs: icsv_inv_1 cannot be checked: build/lvs/icsv_inv_1/comp.out has no line 'Netlists ...'" \
     env PATH="$work/garbled_report/shims:$PATH" bash tests/lvs/compare.sh icsv_inv_1
 
-echo "test: $passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish
