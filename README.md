@@ -133,6 +133,7 @@ only rows whose reason starts with 'tool:'. `signoff lock` compares the project 
 | `tests/cases/` | test inputs and planted faults written here |
 | `tests/lvs/` | the netgen test: Magic extraction, netgen comparison and the script's own tests |
 | `tests/docs/` | the test of the guide's links, make targets and paths, and its own tests |
+| `tests/harness.sh` | the case harness that the shell tests share |
 
 ## Status
 
