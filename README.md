@@ -80,7 +80,7 @@ name fewer options.
 | [The routed block](doc/block.md) | the block, its platform and tracks, its results and step times |
 | [Verification](doc/verification.md) | the planted faults, the netgen test, known misses and CI time |
 | [Design review](doc/design_review.rst) | the faults found in the plan, with their fixes and covers |
-| [hd_findings.txt](doc/hd_findings.txt) | icsieve's findings on sky130_fd_sc_hd, written by `make hd-report` |
+| [The hd report](doc/hd_findings.txt) | icsieve's findings on sky130_fd_sc_hd, written by `make hd-report` |
 
 ## What the project needs
 
@@ -124,7 +124,7 @@ only rows whose reason starts with 'tool:'. `signoff lock` compares the project 
 | `crates/characterizer` | `icsv-char`, its Liberty and Verilog writers, and `icsv-compare` |
 | `crates/icsieve` | the `icsieve` checker, `hd_report.sh`, which writes `doc/hd_findings.txt`, and `deck_seams.py`, which runs the kit's KLayout deck on seams for that report |
 | `template/icsv.toml` | the template |
-| `cells/` | `library.toml` (names, ports, functions, sizes), the hand-written CDL of each cell, `characterise.toml` (the table grids) and the tap's tie netlist |
+| `cells/` | `library.toml` (names, ports, functions, sizes), the CDL of each cell, written from its function and sizes, `characterise.toml` (the table grids) and the tap's tie netlist |
 | `benches/` | SPICE testbenches that sign-off runs, and the kit tap's tie netlist that bounds the tap's bench |
 | `block/` | the routed block's RTL, SDC and flow settings, and the platform overlay |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, equal to the built ones |
@@ -140,4 +140,4 @@ only rows whose reason starts with 'tool:'. `signoff lock` compares the project 
 The project holds the five central cells of the first release (icsv_inv_1, icsv_nand2_1, icsv_aoi21_1,
 icsv_conb_1 and icsv_tap) and icsv_buf_2, which the routed block needs, with their Liberty at tt and ss and their
 Verilog. All seven icsieve commands are written. [signoff/pending](signoff/pending) lists every cell, view and
-figure that is still to come, and `make check` prints it last.
+figure that is still to come.

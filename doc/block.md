@@ -26,9 +26,11 @@ Every row cell of the library has a reason to be in the block.
 | icsv_tap | tapcell places it at the hs platform's distance of 14 µm, and it fills the gaps that remain until icsv_fill_1 exists |
 
 The block has no clock pin, so `block/icsv_block.sdc` times it against a virtual clock of 5 ns, with 1 ns of input
-delay and 1 ns of output delay on every port. The Liberty limits every transition to 1.5 ns, where its tables end.
+delay and 1 ns of output delay on every port. The Liberty limits every transition to the last entry of its tables.
 
 ## Running the flow
+
+You route the block with one command:
 
 ```
 make block    # characterise the views, write the platform, then place and route into build/block
@@ -81,8 +83,7 @@ The power grid, the tap rule and the routing layers are the hs platform's own. I
 
 KLayout 0.30 ignores the older layer tags of the hs technology file, which would put every wire and via of the routed
 block on layers that the kit does not have. The overlay writes those tags in the newer form and puts the die outline
-on prBoundary. Before that change, sign-off's `routed` DRC passed a block whose wiring it could not see, and only its
-LVS failed, so read a DRC pass on a routed block together with its LVS.
+on prBoundary. A DRC that cannot see the wiring passes, so read a DRC pass on a routed block together with its LVS.
 
 ## The tracks
 
@@ -107,8 +108,7 @@ layer from met2 to met5 stops it with exit status 2. The first line of `make_tra
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` on commit 9d7480b, on 8 cores. The run on 2 cores
-wrote the same cell counts and the same worst path.
+The figures below are from the clean-clone run of `.ci/run` on commit 3ed7c05, held to 2 cores.
 
 | cell | after synthesis | in the routed block | area in the block (µm²) |
 |---|---:|---:|---:|
@@ -134,7 +134,7 @@ and on the 12 outputs that a gate drives. The floorplan gave each `id` bit a tie
 | antenna violations | 0 nets, 0 pins | `5_2_route.log` |
 | worst path at tt | carry_in to sum[5] through 14 cells, arrival 2.50 ns, slack 1.50 ns | `6_finish.rpt`, with parasitics from OpenRCX |
 
-In that run, sign-off's `routed` passed every item: each of the six row cells is used as now drawn, Magic and KLayout
+In that run, sign-off's `routed` passed every item. Each of the six row cells is used as now drawn, Magic and KLayout
 find no DRC violation, and LVS matches 738 devices.
 
 ## Second calculations for the block
@@ -148,13 +148,13 @@ find no DRC violation, and LVS matches 738 devices.
 
 The same path summed at the other edge of every cell gives 1.3500 ns, 10 % short, and the test fails if that sum, or
 twice the right one, would also pass. The test also checks that OpenSTA's arrival at four digits rounds to the
-2.50 ns of the flow's own report.
+2.50 ns of the flow's report.
 
 ## Step times
 
 | step | cores | time (s) | run |
 |---|---:|---:|---|
-| the flow, as `make block` prints it inside `.ci/run` | 2 | 67 | 4f98a1d |
+| the flow, as `make block` prints it inside `.ci/run` | 2 | 69 | 3ed7c05 |
 | the flow, as `make block` prints it inside `.ci/run` | 8 | 46 | 9d7480b |
 | `make block` in the built clone, after `rm -rf build/block` | 2 | 86 | 9d7480b |
 | `make block` in the built clone, after `rm -rf build/block` | 8 | 72 | 9d7480b |

@@ -4,7 +4,7 @@
 netlist that sign-off simulates too. It loads the kit's combined models (`libs.tech/combined/sky130.lib.spice`) at
 each corner that the locked limits name, and runs one ngspice process for each cell at each corner, in its own
 folder under `build/char`, with one thread. Workers run in parallel up to the number of cores, or as many as
-`--jobs` gives, and each run is printed as it finishes. `make characterise` runs it, and sign-off reads
+`--jobs` gives, and each run is printed as it finishes. You run it with `make characterise`, and sign-off reads
 `build/lib` and `build/verilog`.
 
 | corner | process | supply (V) | temperature (°C) | Liberty |
@@ -64,9 +64,10 @@ icsv_buf_2 row on commit 38502bf. A ratio below 1 means that the icsv cell is fa
 
 icsv_aoi21_1's B1 falls 36 % slower than the kit's, because its B1 nfet is 0.36 µm wide where the kit's is
 0.65 µm. icsv_buf_2 is faster partly because its input stage is as large as icsv_inv_1, where the kit's is
-0.42 µm and 0.64 µm, so its input capacitance is 2.97 fF against the kit's 1.73 fF. The kit's SPICE netlists of
-these cells use high-threshold pfets (pfet_01v8_hvt), which is one reason that their rise delays are longer. Note
-that the kit's tables come from its own characterisation, not from the netlist that `signoff extract` gives, so the
+0.42 µm and 0.64 µm, so its input capacitance in the tt Liberty of commit 38502bf is 2.97 fF against the kit's
+1.73 fF. The kit's SPICE netlists of
+these cells use high-threshold pfets (pfet_01v8_hvt), which is one reason that their rise delays are longer. The
+kit's tables come from its own characterisation, not from the netlist that `signoff extract` gives, so the
 ratios compare two methods as well as two layouts.
 
 ## Second calculations

@@ -1,21 +1,22 @@
 # icsieve on sky130_fd_sc_hd
 
-`make hd-report` runs the seven commands of [icsieve](icsieve.md) on the kit's merged GDS, CDL, SPICE and LEF of
-sky130_fd_sc_hd and writes [hd_findings.txt](hd_findings.txt), one section for each command with its exit status,
-its summary and one line for each finding. CI prints the report, and its findings gate nothing. A command that
-cannot run fails the report.
+You run the seven commands of [icsieve](icsieve.md) on the kit's merged GDS, CDL, SPICE and LEF of sky130_fd_sc_hd
+with `make hd-report`. It writes [the hd report](hd_findings.txt), `doc/hd_findings.txt`, with one section for each
+command that gives its exit status, its summary and one line for each finding. CI prints the report, and its
+findings gate nothing. A command that cannot run fails the report.
 
 `abut` runs with site unithd from the kit's tech LEF, `sky130_fd_sc_hd__nom.tlef`, as it ships, and with
 sky130_fd_sc_hd__tapvpwrvgnd_1 as the tap. `wells` runs on the 1,936 rows that `abut --write` lays for 22 cells,
 every 20th cell of the LEF and the tap, because `wells` holds the whole file in memory and the rows of all 430
-cells fill the largest file of the last table below. `access` runs with hd's `tracks.info` from the kit's OpenLane
+cells fill the largest file of the `abut --write` table below. `access` runs with hd's `tracks.info` from the kit's OpenLane
 folder (li1 tracks at x = 0.23 + 0.46 k µm, met1 tracks at y = 0.17 + 0.34 k µm) and the vias of the kit's tech
 LEF.
 
 ## Findings
 
-The table gives the findings of `make hd-report` in the CI run of commit 4f98a1d, and the committed report holds
-the same findings line for line. The [README](../README.md) gives the subjects that each command checked.
+The table gives the findings of `make hd-report` in the CI run of commit 3ed7c05, and the committed report holds
+the same findings line for line. Each command checked the subjects of the first run in the [README](../README.md),
+except `wells`, which checks the 1,936 rows here.
 
 | command | findings | where they lie |
 |---|---|---|
@@ -54,10 +55,10 @@ seams that `abut` checks side by side, every 2465th in `abut`'s order. A run on 
 deck's start-up. Per thread, `abut` runs faster on fewer threads, and both times vary from run to run, so the
 ratio depends on the run.
 
-| run | threads | `abut` wall time (s) | side-by-side pass (s) | ms of one thread per seam | deck, ms per seam | ratio |
+| run | threads | `abut` wall time (s) | side-by-side pass (s) | ms of one thread per seam | deck, ms of processor time per seam | ratio |
 |---|---:|---:|---:|---:|---:|---:|
 | `make hd-report` of the committed report, commit 2cc8c83 | 8 | 9.12 | 1.76 | 0.0190 | 56.31 | 2,964 |
-| `make hd-report` in the CI run of commit 4f98a1d, held to 2 cores | 2 | 13.04 | 3.08 | 0.0083 | 51.19 | 6,167 |
+| `make hd-report` in the CI run of commit 3ed7c05, held to 2 cores | 2 | 16.94 | 3.19 | 0.0086 | 55.35 | 6,436 |
 
 The time per seam is the side-by-side pass's wall time times its threads over the 739,600 seams. `abut` checks
 each distinct pair of edge strips once, and hd's 739,600 seams hold 428,771 distinct pairs. The whole library
@@ -65,22 +66,26 @@ takes well within the 30 s that the plan aims at.
 
 The deck also ran on the first 40 seams that `abut` reports. It marks npc.2 at each of them, at the same distance
 to 1 nm and at `abut`'s place, and marks nothing else there. On the 300 sampled seams it marks one fault, an m1.6
-metal area. A run on the same sample while the script was written placed that marker on an m1 island inside
+metal area. In the run of commit b1ef138 on the same sample, that marker lay on an m1 island inside
 sky130_fd_sc_hd__tapvgnd2_1, clear of both its side edges, so it is a fault of that cell alone.
 
 ## Time and memory
 
-The times are the median of five runs of the release build on this machine, with the files in the page cache.
-`abut` ran on all 8 cores while nothing else ran, and the other commands run on one thread.
+The times are the median of five runs of the release build of commit 3ed7c05 on this machine while nothing else
+ran, with the files in the page cache, after one run that was not counted. `abut` used all 8 cores, and the other
+commands use one thread. Times taken on other days differ by up to a factor of two on this shared machine, so
+compare only runs of one day.
 
-| command | input | time (s) | peak memory (MB) | run |
-|---|---|---:|---:|---|
-| `names` | the merged GDS, 4.2 MB | 0.14 | 21 | 122bf9a |
-| `grid` | the merged GDS, 4.2 MB | 0.12 | 28 | 122bf9a |
-| `models` | the CDL and the SPICE, 1.0 and 0.9 MB | 0.21 | 19 | 122bf9a |
-| `abut` | the merged GDS and the LEF's cell list, on 8 threads, 3.61 s of it in the stacked pass | 4.79 | not measured | afbf303 |
-| `lefgds` | the merged LEF and GDS, 1.4 and 4.2 MB | 0.95 | 32 | a533948 |
-| `access` | the merged LEF, 1.4 MB | 1.31 | 18 | a533948 |
+| command | input | time (s) | peak memory (MiB) |
+|---|---|---:|---:|
+| `names` | the merged GDS, 4.2 MB | 0.14 | 21.3 |
+| `grid` | the merged GDS, 4.2 MB | 0.17 | 28.6 |
+| `models` | the CDL and the SPICE, 1.0 and 0.9 MB | 0.12 | 19.7 |
+| `abut` | the merged GDS and the LEF's cell list | 10.64 | 55.8 |
+| `lefgds` | the merged LEF and GDS, 1.4 and 4.2 MB | 1.72 | 32.0 |
+| `access` | the merged LEF, 1.4 MB | 1.09 | 17.4 |
+
+The stacked pass takes 8.30 s of `abut`'s time.
 
 `abut --write` writes each row as it lays it, so its time grows in proportion to the rows. The lists take every
 20th, 10th and 5th MACRO of the kit's LEF, counting from the first, leave out the one lpflow_lsbuf cell that each

@@ -1,7 +1,7 @@
 # icsieve
 
 icsieve checks a SKY130 standard-cell library for the faults that a cell checked on its own does not show. It
-reads the library's GDS, LEF and SPICE together with the kit's own technology files, and each finding names its
+reads the library's GDS, LEF and SPICE together with the kit's technology files, and each finding names its
 cause and its place. The [README](../README.md) shows a first run on sky130_fd_sc_hd, and
 [icsieve on sky130_fd_sc_hd](hd.md) gives what it finds there.
 
@@ -62,7 +62,7 @@ name. `access` given a file checks every MACRO in it. `lefgds` takes a LEF file 
 MACRO of the LEF against the structure of its name, or a LEF folder and a GDS folder, and checks `NAME.lef` against
 `NAME.gds` for every listed cell. `names --cells LIST` requires every listed cell to be a structure of the file.
 
-Without `--site-lef` or `--tech-lef`, a command reads the project's own `lef/icsv_site.lef` or the kit's hd
+Without `--site-lef` or `--tech-lef`, a command reads the project's `lef/icsv_site.lef` or the kit's hd
 technology LEF where it exists, and says on standard error which file it read. Where the file does not exist, it
 stops and names the option that you must give. `access` also takes the flow's
 `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl` as its tracks file, with the same findings as OpenLane's
@@ -116,7 +116,7 @@ as the kit's deck measures width. li1 of two cells that meets along 5 nm of edge
 Side by side, the li1 and met1 that cross the seam at each rail must span the same height on both sides, or the
 finding `rail` names the narrower side. Across a seam, one cell's nsdm over the other cell's psdm is a finding
 `nsdm over psdm` of any size, marked where it lies on diffusion, because the kit's deck checks the overlap only on
-diffusion and never on tap. An overlap that one cell holds on its own is left to that cell's own checks.
+diffusion and never on tap. An overlap that one cell holds on its own is left to the checks of that cell.
 
 The cause names the cell whose edge opens a gap. A cell is named unless it keeps at least half the spacing rule
 clear of its edge, so an npc that ends at its edge is named beside a neighbour that keeps 0.135 µm clear, and an
@@ -147,7 +147,7 @@ The test `platform_cell` takes sky130_fd_sc_hs__o21ai_1 from the flow's sky130hs
 left edge in by 0.085 µm. Stacked N over S at x = -1.920 µm, the two nwells then overlap by 0.690 µm along the
 top rail and by 0.380 µm across it, and `abut` reports nwell.1 at 0.787 µm, the distance corner to corner.
 KLayout 0.30.8's `width_check` with the Euclidean metric, run once through the klayout Python module on the same
-two rectangles, gave 0.788 µm. `abut` rounds down to the nanometre.
+two rectangles on commit f9760e7, gave 0.788 µm. `abut` rounds down to the nanometre.
 
 `--write rows.gds` writes every side-by-side pair as a row of its own between two taps named by `--tap` (default
 `icsv_tap`), each row a structure that places the four cells. Each cell is written with the structures that it
@@ -167,19 +167,6 @@ and every nwell without an n-tap (nwell.4) is a finding. Deep nwell stops the co
 
 `wells` looks up each row's cells and references through an index of the file, so its time grows in proportion to
 the rows. It holds the whole file in memory.
-
-## What abut and wells leave out
-
-- `abut` does not place cells more than one site high. It lists them on standard error.
-- A stacked pair is checked alone, with no other cell in either row. Where one cell's nwell runs past the end of
-  the other's, the merged nwell can narrow to a neck that a neighbour in a full row would fill, and `abut` reports
-  it. A cell whose nwell stops at or inside its side edge meets other cells in such necks.
-- For `nsdm over psdm`, `abut` names both cells with how far each implant reaches, because which of them broke the
-  library's convention depends on where the library keeps its implants, which the command does not know.
-- `abut --write` lays each pair between two taps at the row's ends only. A pair wider than twice the tap reach,
-  which only the widest cells of sky130_fd_sc_hd can make, has diffusion out of reach in that row.
-- `wells` takes ndiff and pdiff as all diffusion in the implant, under no poly. Magic also leaves out diffusion
-  under both implants or under the diode and diffres markers, so `wells` checks more diffusion than Magic there.
 
 ## How lefgds compares a LEF with its layout
 
@@ -234,7 +221,7 @@ each crossing on each pin's li1 on standard error, with the via that lands there
 tracks and the centre of a pin shape, so a pin that `access` reports may still be routed. mcon spacing to other
 cuts and li1 routing are not checked.
 
-### One pin worked by hand
+### One pin worked through
 
 The output LO of icsv_conb_1 shows both a crossing that lands and one that is blocked. Its LEF gives two li1
 rectangles, (0.155, 1.210) to (1.125, 1.380) and (0.180, 0.445) to (0.350, 1.380). The li1 tracks of the cell lie
@@ -243,7 +230,7 @@ three on the column at x = 0.24 and one on the strip at x = 0.72. The strip ends
 at 1.20. The kit's via L1M1_PR, as the hs technology LEF gives it, holds 0.17 by 0.17 µm of li1 and of mcon, so
 the mcon has no li1 enclosure, and 0.29 by 0.23 µm of met1. The other four mcon vias have the same li1 square.
 
-| crossing | li1 of the via (µm) | against the pin's li1 | met1 of the via against the nearest other met1 | by hand | `access --crossings` |
+| crossing | li1 of the via (µm) | against the pin's li1 | met1 of the via against the nearest other met1 | worked out | `access --crossings` |
 |---|---|---|---|---|---|
 | (0.240, 0.555) | x 0.155 to 0.325 | 0.025 µm left of the column's edge at x = 0.180 | | blocked by 0.025 µm | blocked, li1 reaches 0.025 um past |
 | (0.240, 0.925) | x 0.155 to 0.325 | 0.025 µm left of the column's edge | | blocked by 0.025 µm | blocked, li1 reaches 0.025 um past |
@@ -255,10 +242,23 @@ so met1.2 blocks none of them. The listing came from `icsieve access build/lef -
 --tech-lef $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef --crossings` on commit a533948.
 
 A failing pin of hd checks the other side. B1 of sky130_fd_sc_hd__a2bb2o_2 is li1 from x = 3.730 to 3.990 µm. Of
-hd's li1 tracks at x = 0.23 + 0.46 k µm, only x = 3.91 lies on it, and the via's li1 there runs from 3.825 to
-3.995, 0.005 µm past the pin's right edge. `access` reports `0 of 3 crossings on the pin's li1 land an mcon` at
+hd's li1 tracks, which [icsieve on sky130_fd_sc_hd](hd.md) gives, only x = 3.91 lies on it, and the via's li1 there runs from 3.825 to
+3.995, 0.005 µm past the pin's right edge. The committed hd report gives `0 of 3 crossings on the pin's li1 land an mcon` at
 (3.910, 0.850), with the li1 reaching 0.005 um past, and the three crossings are those at y = 0.85, 1.19 and 1.53,
 the met1 tracks of hd between the pin's ends at 0.765 and 1.655.
+
+## What abut and wells leave out
+
+- `abut` does not place cells more than one site high. It lists them on standard error.
+- A stacked pair is checked alone, with no other cell in either row. Where one cell's nwell runs past the end of
+  the other's, the merged nwell can narrow to a neck that a neighbour in a full row would fill, and `abut` reports
+  it. A cell whose nwell stops at or inside its side edge meets other cells in such necks.
+- For `nsdm over psdm`, `abut` names both cells with how far each implant reaches, because which of them broke the
+  library's convention depends on where the library keeps its implants, which the command does not know.
+- `abut --write` lays each pair between two taps at the row's ends only. A pair wider than twice the tap reach,
+  which only the widest cells of sky130_fd_sc_hd can make, has diffusion out of reach in that row.
+- `wells` takes ndiff and pdiff as all diffusion in the implant, under no poly. Magic also leaves out diffusion
+  under both implants or under the diode and diffres markers, so `wells` checks more diffusion than Magic there.
 
 ## On icsv
 
@@ -279,7 +279,7 @@ target/release/icsieve access build/lef --tracks build/tracks/tracks.info \
 `access` reads the same `tracks.info` that the platform holds, written by `icsv-tracks` from the template, and the
 vias of the hs technology LEF, which `block/platform.sh` copies into the platform with only its sites replaced.
 `make block-wells`, which `make check` also runs, checks the routed block with `icsieve wells
-build/block/6_final.gds`. The table gives the summaries of the CI run of commit 4f98a1d.
+build/block/6_final.gds`. The table gives the summaries of the CI run of commit 3ed7c05.
 
 | command | subjects | findings |
 |---|---|---|

@@ -1,7 +1,7 @@
 # The icsv library
 
 icsv is a small SKY130 standard-cell library on a row of 3.33 µm and a site of 0.48 µm (`icsv_333`). `icsv-gen`
-draws every cell from [the template](../template/icsv.toml) and the kit's own rules, and sign-off checks each one
+draws every cell from [the template](../template/icsv.toml) and the kit's rules, and sign-off checks each one
 on every landing.
 
 | cell | function | sites | area (µm²) | devices (W/L in µm) |
@@ -35,7 +35,7 @@ reason. The tap's ports are VGND, VNB, VPB and VPWR.
 ## Views
 
 `make` writes every view into `build/`. Sign-off reads the built files, and compares the committed `lef/`, `lib/`
-and `verilog/` with them, so run `make copies` after a change that moves a view and commit the new files with it.
+and `verilog/` with them, so when you change a view, run `make copies` and commit the new files with the change.
 
 | file | contents |
 |---|---|
@@ -99,7 +99,7 @@ above or below never counter-dopes it.
 
 Before a cell is written, the generator checks the li1 of every pair of nets against li.3 and the gate contacts
 against licon.14, each layer is merged into outlines, and a cell whose nsdm and psdm overlap, or whose layer would
-enclose a hole, stops the generator. These checks guard the generator's own arithmetic. The kit's DRC is run by
+enclose a hole, stops the generator. These checks guard the generator's arithmetic. The kit's DRC is run by
 `signoff`.
 
 The device construction follows OpenRAM's ptx: the poly pitch is the largest of the plain, contacted-poly and
@@ -108,7 +108,7 @@ contact-to-gate pitches (0.48 µm from the kit's rules), and the active length o
 ## The tap's ties
 
 `benches/tap_ties.sp` forces 1 mA through each tie of icsv_tap and reports how far each body moves from its rail.
-The bound is the kit's own one-site tap, `sky130_fd_sc_hd__tapvpwrvgnd_1`, run through the same bench, so icsv_tap
+The bound is the kit's one-site tap, `sky130_fd_sc_hd__tapvpwrvgnd_1`, run through the same bench, so icsv_tap
 must tie each well at least as firmly. Each `[[spec]]` row's bound is the kit tap's drop rounded up to 0.1 mV.
 
 | row | tie | icsv_tap, tt_025C_1v80 (mV) | icsv_tap, ss_100C_1v60 (mV) | kit tap (mV) | bound (mV) |
@@ -146,19 +146,19 @@ each bound is the kit tap's drop rounded up.
 ### The tap's schematic
 
 The tap's schematic ties its wells through `ntap1` and `ptap1` elements, which sign-off's lvs reads as wires. The
-kit's own tap, sky130_fd_sc_hd__tapvpwrvgnd_1, is a subcircuit with no device. The same was tried for icsv_tap,
-with its four ports and no element, in `signoff run signoff/icsv.toml --only lvs,lef,routed,spec` on commit
-9a3b59e. lvs ("0 devices and 4 ports match"), lef and routed passed. The spec check failed both rows of the tap's
-bench, because it no longer takes `cells/icsv_tap.rc.spice` as the tap's extraction: "2 nets in the layout, 4 in
-the schematic". A schematic of VGND and VPWR alone, as the kit's tap has, was not tried, because the bench needs
-VPB and VNB as ports to measure the ties. The tap therefore keeps its ties.
+kit's tap, sky130_fd_sc_hd__tapvpwrvgnd_1, is a subcircuit with no device. A schematic of icsv_tap with its
+four ports and no element passed lvs ("0 devices and 4 ports match"), lef and routed in
+`signoff run signoff/icsv.toml --only lvs,lef,routed,spec` on commit 9a3b59e. It failed both rows of the tap's
+bench in the spec check, which then no longer took `cells/icsv_tap.rc.spice` as the tap's extraction ("2 nets in
+the layout, 4 in the schematic"). A schematic of VGND and VPWR alone, as the kit's tap has, was not run, because
+the bench needs VPB and VNB as ports to measure the ties. The tap therefore keeps its ties.
 
 ## The tie cell's start-up
 
 icsv_conb_1 has no inputs, so two benches of its own show that its outputs settle. `benches/conb_start.sp` ramps
 VPWR from 0 V with every node of the extracted cell at 0 V, and reports each output after 40 ns as a share of the
 supply. `benches/conb_upset.sp` starts from the wrong state, HI at 0 V and LO at the supply, where both devices are
-off, and reports each output after 200 µs. That window is the bench's own choice, about ten times the slowest
+off, and reports each output after 200 µs. That window was set for the bench at about ten times the slowest
 recovery seen at the locked corners. Sign-off runs both benches at both corners through the `[[spec]]` rows in
 `signoff/icsv.toml`, each bounded to within 10 % of the output's rail.
 

@@ -30,10 +30,10 @@ entry stays in `signoff/pending` under a 'tool:' row, and `icsieve models` and `
 ## The netgen test
 
 `make netgen-lvs` extracts each cell's built GDS with Magic (`tests/lvs/extract.tcl`) and compares it with the cell's
-schematic in netgen under the kit's own setup file, which keeps special_nfet_01v8 and nfet_01v8 apart
+schematic in netgen under the kit's setup file, which keeps special_nfet_01v8 and nfet_01v8 apart
 (`tests/lvs/compare.sh`). A cell passes only when netgen's report says that the circuits match uniquely, every pin
-list is equivalent and no property differs. Run folders are `build/lvs/CELL`. `tests/lvs/test_compare.sh`, which
-`make check` runs, tests the script on planted cases.
+list is equivalent and no property differs. Run folders are `build/lvs/CELL`, where you find each cell's netgen
+report. `tests/lvs/test_compare.sh`, which `make check` runs, tests the script on planted cases.
 
 Two things in the script are worth knowing. Magic 8.3.629 reading icsv's GDS leaves some labels on polygon pins
 without a port (HI of icsv_conb_1, X of icsv_buf_2, Y of icsv_aoi21_1), so the script makes every label a port and
@@ -47,7 +47,7 @@ define, so the script defines each as the zero-ohm resistor that Magic writes fo
 | `second_calculation`, input capacitance | The second calculation compares each pin's capacitance, and its rise and fall capacitance are nearly equal, so it cannot tell them apart if they are swapped. |
 | `formats` LEF test of a missing number | lef21 0.2.0 names the line of the token after the missing number, so the error points one line late. The test stands, marked ignored, until the reader can name the right line. |
 | `lefgds` test `a_layout_without_a_boundary_fails_size` | `lefgds` takes the areaid.standardc box as a cell's outline and compares the boundary layer (235/4) only where one is drawn, because hd's cells draw none. A layout that lacks the boundary layer therefore passes. The test stands, marked ignored. |
-| sign-off's lvs on a tap with no device | In the trial that [the library](library.md) describes under the tap's schematic, lvs passed a schematic of icsv_tap whose four ports meet nothing ("0 devices and 4 ports match"), although Magic extracts the tap as two nets, VPB with VPWR and VNB with VGND. A schematic that leaves out a tie passes lvs there. `signoff` cannot be changed here, and the tap's schematic keeps both ties. |
+| sign-off's lvs on a tap with no device | In the trial that [the library](library.md) describes under the tap's schematic, lvs passed a schematic of icsv_tap whose four ports meet nothing, although Magic extracts the tap as two nets, VPB with VPWR and VNB with VGND. A schematic that leaves out a tie passes lvs there. `signoff` cannot be changed here, and the tap's schematic keeps both ties. |
 
 ## CI time
 
@@ -55,17 +55,17 @@ define, so the script defines each as the zero-ohm resistor that Magic writes fo
 `make check`. Each step was timed on a clean clone of its commit with an empty HOME, held to 2 cores with
 `taskset -c 0,1` or on all 8 cores of this machine. The rows come from the step times that `.ci/run` prints and
 the log's last write, the characterisation rows from the time that `icsv-char` prints, and the faults row from
-sign-off's own report.
+sign-off's report.
 
 | step | cores | time (s) | run |
 |---|---:|---:|---|
-| install and build, crates fetched into an empty HOME | 2 | 250 | 4f98a1d |
-| `make hd-report` | 2 | 57 | 4f98a1d |
-| `make check` | 2 | 903 | 4f98a1d |
-| characterisation within `make check`, `icsv-char` with one worker for each core | 2 | 97 | 4f98a1d |
+| install and build, crates fetched into an empty HOME | 2 | 247 | 3ed7c05 |
+| `make hd-report` | 2 | 66 | 3ed7c05 |
+| `make check` | 2 | 850 | 3ed7c05 |
+| characterisation within `make check`, `icsv-char` with one worker for each core | 2 | 96 | 3ed7c05 |
 | characterisation within `make check`, `icsv-char` with one worker for each core | 8 | 24 | 9d7480b |
-| sign-off's `faults` check within `make check`, eleven entries | 2 | 395 | 4f98a1d |
-| whole `.ci/run` | 2 | 1,210 | 4f98a1d |
+| sign-off's `faults` check within `make check`, eleven entries | 2 | 374 | 3ed7c05 |
+| whole `.ci/run` | 2 | 1,163 | 3ed7c05 |
 
-The whole run takes about 20 minutes on 2 cores, inside the 60 minutes that CI allows. The flow's own time is
+The whole run takes about 20 minutes on 2 cores, inside the 60 minutes that CI allows. The flow's time is
 given with [the routed block](block.md).
