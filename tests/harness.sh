@@ -1,6 +1,13 @@
 # Case harness of the shell tests
 #
-# A test script sets work, the folder that holds one copy for each case, and sources this file.
+# A test script sources this file with the name of its folder under build/, which holds one copy for
+# each case.
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+cd "$root"
+work=$root/build/$1
+rm -rf "$work"
+mkdir -p "$work"
 
 passed=0
 failed=0

@@ -7,13 +7,7 @@
 # target/ and .git, under build/docs_test/CASE, after one change to the copy.
 set -euo pipefail
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-cd "$root"
-work=$root/build/docs_test
-rm -rf "$work"
-mkdir -p "$work"
-
-source "$root/tests/harness.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/../harness.sh" docs_test
 
 # Fresh copy for one case
 copy() {

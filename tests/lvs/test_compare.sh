@@ -8,13 +8,7 @@
 # come from the last `make views`.
 set -euo pipefail
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-cd "$root"
-work=$root/build/lvs_test
-rm -rf "$work"
-mkdir -p "$work"
-
-source "$root/tests/harness.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/../harness.sh" lvs_test
 
 # Fresh copy for one case
 copy() {
