@@ -59,12 +59,16 @@ def make_targets(root):
     return targets
 
 
-# Anchors of a page's headings, as GitHub writes them
+# Anchors of a page's headings, as GitHub writes them, leaving out comment lines of code blocks
 def anchors(page):
     found = set()
+    fenced = False
     for line in page.read_text(encoding="utf-8").splitlines():
+        if FENCE.match(line):
+            fenced = not fenced
+            continue
         heading = re.match(r"^#{1,6}\s+(.*?)\s*$", line)
-        if heading:
+        if heading and not fenced:
             text = re.sub(r"[^\w\- ]", "", heading.group(1).lower())
             found.add(text.replace(" ", "-"))
     return found
@@ -146,8 +150,7 @@ def check_page(root, page, targets, folders):
 
 
 def main():
-    default = Path(__file__).resolve().parents[2]
-    root = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else default
+    root = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parents[2]).resolve()
     try:
         readme = root / "README.md"
         if not readme.is_file():

@@ -54,6 +54,10 @@ copy broken_anchor
 echo "See [the findings](hd.md#the-findings)." >> "$work/broken_anchor/doc/verification.md"
 expect broken_anchor 1 "link hd.md#the-findings names no heading of hd.md" "${check[@]}"
 
+copy anchor_in_code
+printf '```\n# Build notes\n```\nSee [the notes](hd.md#build-notes).\n' >> "$work/anchor_in_code/doc/hd.md"
+expect anchor_in_code 1 "link hd.md#build-notes names no heading of hd.md" "${check[@]}"
+
 # A make target in backticks and one on a code line
 copy broken_target
 replace broken_target README.md '`make sieve`' '`make sift`'
