@@ -7,6 +7,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::OnceLock;
 
+mod resimulation;
+
 /// Corner of every comparison, as the Liberty file and the kit's library sections name it
 const CORNER: &str = "tt_025C_1v80";
 const PROCESS: &str = "tt";
@@ -172,6 +174,12 @@ impl Lookup for Group {
 
 /// Refuses a library whose units or corner differ from the ones the second calculations use.
 fn check_header(library: &Group) -> Result<(), String> {
+    check_units(library)?;
+    check_corner(library, VDD, TEMPERATURE_C)
+}
+
+/// Refuses a library in units other than ns, V, nW and pF.
+fn check_units(library: &Group) -> Result<(), String> {
     for (name, expected) in [
         ("time_unit", "1ns"),
         ("voltage_unit", "1V"),
@@ -193,11 +201,16 @@ fn check_header(library: &Group) -> Result<(), String> {
             ))
         }
     }
+    Ok(())
+}
+
+/// Refuses a library whose nominal supply or temperature is not the one given.
+fn check_corner(library: &Group, vdd: f64, temperature_c: f64) -> Result<(), String> {
     let voltage = library.number("nom_voltage")?;
     let temperature = library.number("nom_temperature")?;
-    if voltage != VDD || temperature != TEMPERATURE_C {
+    if voltage != vdd || temperature != temperature_c {
         return Err(format!(
-            "the library is at {voltage} V and {temperature} C, not {VDD} V and {TEMPERATURE_C} C"
+            "the library is at {voltage} V and {temperature} C, not {vdd} V and {temperature_c} C"
         ));
     }
     Ok(())
@@ -1292,15 +1305,15 @@ fn edge_deck(
 }
 
 /// The value of one `meas` result in ngspice's log; a failed or repeated measurement is refused.
+///
+/// ngspice pads a short name to a column before its `=` and writes a long one straight against it.
 fn measured(log: &str, name: &str) -> Result<f64, String> {
     let values: Vec<&str> = log
         .lines()
-        .filter_map(
-            |line| match line.split_whitespace().collect::<Vec<_>>()[..] {
-                [first, "=", value, ..] if first == name => Some(value),
-                _ => None,
-            },
-        )
+        .filter_map(|line| {
+            let (first, rest) = line.split_once('=')?;
+            (first.trim() == name).then(|| rest.split_whitespace().next().unwrap_or(""))
+        })
         .collect();
     match values[..] {
         [value] => number(value, name),
@@ -2127,6 +2140,7 @@ falling_output      =  3.453056e-07
 rising_charge       =  -5.26805e-15 from=  2.10000e-09 to=  4.10000e-09
 rising_current      =  -1.943390e-12
 rising_output       =  1.800000e+00
+rise_transition_high=  1.536618e-09
 ";
 
 #[test]
@@ -2134,6 +2148,10 @@ fn reads_measures_and_fails_missing_or_garbled_ones() {
     eprintln!("reading ngspice's meas lines, then missing, failed, repeated and garbled ones");
     assert_eq!(measured(MEASURES, "falling_charge").unwrap(), 6.58149e-16);
     assert_eq!(measured(MEASURES, "rising_current").unwrap(), -1.94339e-12);
+    assert_eq!(
+        measured(MEASURES, "rise_transition_high").unwrap(),
+        1.536618e-9
+    );
     refused("a missing measure", measured(MEASURES, "nokit_charge"));
     refused(
         "a failed measure",
