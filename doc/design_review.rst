@@ -5,7 +5,8 @@ Rows 1 to 9 are the faults that the design review of the plan found, as its repo
 architecture" gives them. Rows 10 and 11 are cases found later by reading the plan and the specification, and
 row 12 was found while drawing icsv_aoi21_1. Rows 13 and 14 were found while characterising the central cells, and rows 15 to 17
 while preparing and running the routed block. Row 18 is finding D2 of the report "Design review of the
-architecture", which counted the kit's tap. Each row
+architecture", which counted the kit's tap, and row 19 was found by re-simulating the Liberty at slow inputs and
+large loads. Each row
 is a failing case with the fix that the plan took, and the test or run that covers it. A row whose cover names a
 later issue is not covered yet, and its part stands in ``signoff/pending``.
 
@@ -187,3 +188,9 @@ later issue is not covered yet, and its part stands in ``signoff/pending``.
      - the tap bench's two ``[[spec]]`` rows against the kit tap's counted figures in ``signoff run
        signoff/icsv.toml`` on commit b283359, which report 117.972 mV and 317.995 mV, and the generator's ``ties``
        tests
+   * - 19
+     - The step ignored the output's edge and one ringing sample set the leakage, so icsv_buf_2 entries missed
+       re-simulation.
+     - causes a wrong result
+     - Step by the faster edge, and take leakage from the operating point.
+     - the ``resimulation`` tests

@@ -17,6 +17,15 @@ pub const LEAD_NS: f64 = 0.1;
 /// The 20 % to 80 % transition of a straight ramp is 0.6 of its full swing time.
 pub const RAMP_SHARE: f64 = 0.6;
 
+/// An output edge at no load, below the library's fastest 20 % to 80 % edge of 7.1 ps.
+pub const FASTEST_EDGE_NS: f64 = 0.005;
+
+/// Growth of an output edge for each pF of load, below the strongest drive's 1.8 ns per pF.
+pub const EDGE_NS_PER_PF: f64 = 1.0;
+
+/// Largest time steps across the faster of the input ramp and the output edge
+pub const STEPS_PER_EDGE: f64 = 100.0;
+
 /// One table point: the related pin rises, and in a second transient falls, while the side pins hold.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Point {
@@ -41,9 +50,10 @@ impl Point {
         let ramp_ns = self.transition_ns / RAMP_SHARE;
         let window_ns = ramp_ns + SETTLE_NS + SETTLE_NS_PER_PF * self.load_pf;
 
-        // Keep the step well under the faster of the input ramp and the output edge
-        let edge_ns = ramp_ns + 10.0 * self.load_pf;
-        let max_step_ns = (edge_ns / 100.0).clamp(0.0005, 0.02);
+        // A buffer's output edge comes from its inner stage, so it can be far faster than a slow input ramp.
+        // Bound the step by the faster of the ramp and the fastest output edge at this load.
+        let output_edge_ns = FASTEST_EDGE_NS + EDGE_NS_PER_PF * self.load_pf;
+        let max_step_ns = (ramp_ns.min(output_edge_ns) / STEPS_PER_EDGE).clamp(0.0005, 0.02);
 
         Timing {
             ramp_ns,
@@ -287,6 +297,25 @@ mod tests {
             "alter @vin_a[pulse] = [ 1.8 0 1.000000e-10 1.000000e-10 1.000000e-10 1 2 ]"
         ));
         assert!(deck.contains("wrdata point_0_fall.txt v(in_a) v(out_y) i(vpwr) i(vin_a)"));
+    }
+
+    #[test]
+    fn steps_by_the_faster_of_ramp_and_output_edge() {
+        eprintln!("checking the step where the ramp is faster and where the output edge is");
+        let point = |transition_ns: f64, load_pf: f64| Point {
+            transition_ns,
+            load_pf,
+            ..inverter().points[0].clone()
+        };
+
+        // A 100 ps ramp into 200 fF, then a 1 ns ramp into 100 fF, whose output edge is 105 ps
+        let ramp_faster = point(0.06, 0.2).timing();
+        let edge_faster = point(0.6, 0.1).timing();
+        assert!((ramp_faster.max_step_ns - 0.001).abs() < 1e-12);
+        assert!((edge_faster.max_step_ns - 0.00105).abs() < 1e-12);
+
+        // icsv_buf_2's slowest ramp into its smallest load takes the least step
+        assert_eq!(point(1.5, 0.001).timing().max_step_ns, 0.0005);
     }
 
     #[test]

@@ -8,6 +8,10 @@ pub const SETTLED_SHARE: f64 = 0.01;
 /// wrdata prints nine digits, so the last time may fall a rounding error short of the stop time.
 pub const END_TOLERANCE: f64 = 1e-7;
 
+/// Fewest simulated time points inside an output's 20 % to 80 % edge, so that its transition is not interpolated
+/// across a few samples.
+pub const EDGE_SAMPLES: usize = 10;
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct MeasureError(pub String);
 
@@ -166,7 +170,7 @@ impl Waveform {
     }
 }
 
-/// One input edge and the window in which its output must finish.
+/// One input edge, the window in which its output must finish, and the supply current at the operating point after it.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Event {
     pub start: f64,
@@ -175,6 +179,7 @@ pub struct Event {
     pub output_rises: bool,
     pub vdd: f64,
     pub load_farads: f64,
+    pub leakage_current: f64,
 }
 
 /// Delay and transition in seconds, energy in joules, input charge in coulombs.
@@ -219,6 +224,20 @@ pub fn event(
     let low = waveform.crossing(output, 0.2 * event.vdd, event.output_rises, window)?;
     let high = waveform.crossing(output, 0.8 * event.vdd, event.output_rises, window)?;
 
+    // Time points inside the edge
+    let (first, last) = (low.min(high), low.max(high));
+    let samples = waveform
+        .time
+        .iter()
+        .filter(|&&t| t > first && t < last)
+        .count();
+    if samples < EDGE_SAMPLES {
+        return fail(format!(
+            "the output's 20 % to 80 % edge of {:.2} ps holds {samples} time points, fewer than {EDGE_SAMPLES}",
+            (last - first) * 1e12
+        ));
+    }
+
     // Settling at the end of the window
     let target = if event.output_rises { event.vdd } else { 0.0 };
     let last = waveform.value_at(output, event.stop)?;
@@ -228,9 +247,10 @@ pub fn event(
         ));
     }
 
-    // Energy from the supply, less leakage and the load's charge
+    // Energy from the supply, less leakage and the load's charge. The leakage comes from the operating point,
+    // because the current at the window's last sample can carry numerical ringing far above it.
     let delivered = -event.vdd * waveform.integral(supply, window)?;
-    let leakage = -event.vdd * waveform.value_at(supply, event.stop)? * (event.stop - event.start);
+    let leakage = -event.vdd * event.leakage_current * (event.stop - event.start);
     let load = if event.output_rises {
         event.load_farads * event.vdd * event.vdd
     } else {
@@ -252,8 +272,12 @@ mod tests {
     /// An inverter-like waveform: the input ramps up over 0.1 ns from 1 ns and the output falls
     /// linearly from `fall_start` over `fall_time`.
     fn ramp_waveform(fall_start: f64, fall_time: f64, stop: f64) -> Waveform {
+        sampled_waveform(fall_start, fall_time, stop, 2000)
+    }
+
+    /// As `ramp_waveform`, with the given number of equal time steps.
+    fn sampled_waveform(fall_start: f64, fall_time: f64, stop: f64, steps: usize) -> Waveform {
         let mut text = String::from("time v(in_a) v(out_y) i(vpwr) i(vin_a)\n");
-        let steps = 2000;
         for step in 0..=steps {
             let t = stop * step as f64 / steps as f64;
             let input = (1.8 * (t - 1e-9) / 0.1e-9).clamp(0.0, 1.8);
@@ -292,6 +316,7 @@ mod tests {
             output_rises: false,
             vdd: 1.8,
             load_farads: 1e-15,
+            leakage_current: -1e-12,
         }
     }
 
@@ -319,6 +344,58 @@ mod tests {
             (figures.input_charge - 1.8e-15).abs() < 4e-17,
             "charge {}",
             figures.input_charge
+        );
+    }
+
+    #[test]
+    fn takes_leakage_from_the_operating_point() {
+        eprintln!("checking that a ringing last sample leaves the energy alone, and the operating point's current does not");
+        let waveform = ramp_waveform(1.04e-9, 0.2e-9, 3e-9);
+        let quiet = event(&waveform, &probes(), &falling(3e-9)).unwrap();
+
+        // 1 uA of ringing on the last sample, where the leakage is 1 pA
+        let mut ringing = waveform.clone();
+        let supply = ringing
+            .names
+            .iter()
+            .position(|name| name == "i(vpwr)")
+            .unwrap();
+        *ringing.columns[supply].last_mut().unwrap() = -1e-6;
+        let rung = event(&ringing, &probes(), &falling(3e-9)).unwrap();
+        let gained = rung.internal_energy - quiet.internal_energy;
+        assert!(
+            (gained - 1.8 * 1e-6 * 0.75e-12).abs() < 1e-20,
+            "gained {gained}"
+        );
+
+        // 1 nA at the operating point takes 1.8 V times 1 nA times the 2.1 ns window
+        let leaking = event(
+            &waveform,
+            &probes(),
+            &Event {
+                leakage_current: -1e-9,
+                ..falling(3e-9)
+            },
+        )
+        .unwrap();
+        let lost = quiet.internal_energy - leaking.internal_energy;
+        assert!(
+            (lost - 1.8 * (1e-9 - 1e-12) * 2.1e-9).abs() < 1e-24,
+            "lost {lost}"
+        );
+    }
+
+    #[test]
+    fn fails_an_edge_of_too_few_time_points() {
+        eprintln!("checking output edges that hold 10 and 9 time points 1 ps apart");
+        let steps = 3000;
+        let ten = sampled_waveform(1.0405e-9, 16.67e-12, 3e-9, steps);
+        let nine = sampled_waveform(1.0405e-9, 15e-12, 3e-9, steps);
+        assert!(event(&ten, &probes(), &falling(2.9e-9)).is_ok());
+        let refused = event(&nine, &probes(), &falling(2.9e-9));
+        assert!(
+            matches!(refused, Err(MeasureError(ref message)) if message.contains("holds 9 time points")),
+            "{refused:?}"
         );
     }
 

@@ -5,6 +5,7 @@ use crate::input::{CellEntry, Entry};
 use crate::measure::{self, Event, Probes, Waveform};
 use crate::model::{CellResult, Corner};
 use crate::tables::{self, Plan, PointFigures};
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -98,9 +99,23 @@ pub fn leakage_currents(log: &str, count: usize) -> Result<Vec<f64>, String> {
         .collect()
 }
 
+/// The supply current at the operating point of the given input state.
+fn state_current(
+    states: &[BTreeMap<String, bool>],
+    currents: &[f64],
+    state: &BTreeMap<String, bool>,
+) -> Result<f64, String> {
+    states
+        .iter()
+        .position(|candidate| candidate == state)
+        .and_then(|index| currents.get(index).copied())
+        .ok_or_else(|| format!("no operating point for the input state {state:?}"))
+}
+
 /// Measures every point of a finished run.
 pub fn measure(job: &Job, log: &str) -> Result<CellResult, String> {
     let vdd = job.corner.vdd;
+    let currents = leakage_currents(log, job.plan.leakage_states.len())?;
     let mut figures = Vec::new();
     for point in &job.bench.points {
         let timing = point.timing();
@@ -141,6 +156,8 @@ pub fn measure(job: &Job, log: &str) -> Result<CellResult, String> {
             }
             let mut events = Vec::new();
             for ((path, waveform), input_rises) in waveforms.iter().zip([true, false]) {
+                let mut after = point.side.clone();
+                after.insert(point.related.clone(), input_rises);
                 let event = Event {
                     start: timing.start_ns * 1e-9,
                     stop: timing.stop_ns * 1e-9,
@@ -148,6 +165,8 @@ pub fn measure(job: &Job, log: &str) -> Result<CellResult, String> {
                     output_rises: if input_rises { high } else { low },
                     vdd,
                     load_farads: point.load_pf * 1e-12,
+                    leakage_current: state_current(&job.plan.leakage_states, &currents, &after)
+                        .map_err(|error| format!("{}: {error}", job.cell.name))?,
                 };
                 events.push(
                     measure::event(waveform, &probes, &event)
@@ -162,7 +181,6 @@ pub fn measure(job: &Job, log: &str) -> Result<CellResult, String> {
         figures.push(outputs);
     }
 
-    let currents = leakage_currents(log, job.plan.leakage_states.len())?;
     tables::assemble(
         &job.cell,
         &job.plan,
@@ -251,6 +269,29 @@ mod tests {
         );
         assert!(leakage_currents(log, 3).is_err());
         assert!(leakage_currents("leakage_0 = nan0x\n", 1).is_err());
+    }
+
+    #[test]
+    fn finds_the_current_of_the_state_after_the_edge() {
+        eprintln!("finding each state's operating current, and failing a state with none");
+        let states = crate::function::states(&["A".to_string(), "B".to_string()]);
+        let currents = [-1e-12, -2e-12, -3e-12, -4e-12];
+        let state = |a: bool, b: bool| -> BTreeMap<String, bool> {
+            [("A".to_string(), a), ("B".to_string(), b)]
+                .into_iter()
+                .collect()
+        };
+        assert_eq!(
+            state_current(&states, &currents, &state(false, true)),
+            Ok(-2e-12)
+        );
+        assert_eq!(
+            state_current(&states, &currents, &state(true, false)),
+            Ok(-3e-12)
+        );
+        assert!(state_current(&states, &currents[..2], &state(true, true)).is_err());
+        let unknown: BTreeMap<String, bool> = [("C".to_string(), true)].into_iter().collect();
+        assert!(state_current(&states, &currents, &unknown).is_err());
     }
 
     #[test]

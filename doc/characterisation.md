@@ -25,10 +25,15 @@ input_transition_time, as Liberty defines them. The header states the thresholds
 that starts from the operating point before the edge, as sign-off's does, and the output must settle within 1 % of
 its rail before the window ends, or the run fails.
 
+The largest time step is a hundredth of the faster of the input ramp and the fastest output edge that the load
+allows, taken as 5 ps plus 1 ns for each pF, and held between 0.5 ps and 20 ps. The output edge counts because a buffer's
+output is driven by its inner stage, so with a slow input it switches far faster than the ramp. A run also fails
+when an output's 20 % to 80 % edge holds fewer than 10 simulated time points.
+
 | figure | how it is measured |
 |---|---|
 | delay, transition | at every grid point, for each side state in which the input moves the output; each entry takes the slowest side state |
-| internal energy | supply energy over the edge's window, less the leakage over that window and, on a rising output, the load's C·V² |
+| internal energy | supply energy over the edge's window, less the supply current at the operating point after the edge times the window and, on a rising output, the load's C·V² |
 | pin capacitance | charge that the input source gives over a full swing, divided by the supply, at the grid entry that `cells/characterise.toml` names, in the first side state in which the pin moves the output |
 | leakage | supply current at the operating point of every input state, times the supply |
 
