@@ -17,10 +17,10 @@ pub const LEAD_NS: f64 = 0.1;
 /// The 20 % to 80 % transition of a straight ramp is 0.6 of its full swing time.
 pub const RAMP_SHARE: f64 = 0.6;
 
-/// An output edge at no load, below the library's fastest 20 % to 80 % edge of 7.1 ps.
+/// An output edge at no load, below the library's fastest 20 % to 80 % edge, icsv_inv_1's fall of 7.1 ps.
 pub const FASTEST_EDGE_NS: f64 = 0.005;
 
-/// Growth of an output edge for each pF of load, below the strongest drive's 1.8 ns per pF.
+/// Growth of an output edge for each pF of load, below the library's strongest drive, icsv_buf_2's fall at 1.8 ns per pF.
 pub const EDGE_NS_PER_PF: f64 = 1.0;
 
 /// Largest time steps across the faster of the input ramp and the output edge

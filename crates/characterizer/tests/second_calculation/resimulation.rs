@@ -2,29 +2,13 @@
 
 use super::*;
 use characterizer::deck::{LEAD_NS, SETTLE_NS, SETTLE_NS_PER_PF};
+use characterizer::input;
+use characterizer::model::Corner;
 
-/// A corner of the committed Liberty, with the kit's process section that it loads
-struct Corner {
-    name: &'static str,
-    process: &'static str,
-    temperature_c: f64,
-    vdd: f64,
+/// The corners of the locked limits, each of which has a committed Liberty
+fn corners() -> Result<Vec<Corner>, String> {
+    input::corners(&project_root().join("signoff/icsv.limits.toml"))
 }
-
-const CORNERS: [Corner; 2] = [
-    Corner {
-        name: "tt_025C_1v80",
-        process: "tt",
-        temperature_c: 25.0,
-        vdd: 1.8,
-    },
-    Corner {
-        name: "ss_100C_1v60",
-        process: "ss",
-        temperature_c: 100.0,
-        vdd: 1.6,
-    },
-];
 
 /// The buffer, whose output edge is far faster than its slowest input ramp
 const CELL: &str = "icsv_buf_2";
@@ -137,7 +121,7 @@ fn read_corner(corner: &Corner) -> Result<Group, String> {
         return Err(format!("{} is not library ({name})", library.label()));
     }
     check_units(&library)?;
-    check_corner(&library, corner.vdd, corner.temperature_c)?;
+    check_corner(&library, corner.vdd, corner.temperature)?;
     Ok(library)
 }
 
@@ -219,7 +203,7 @@ fn deck(
         step_ns * 1e3,
         models.display(),
         corner.process,
-        corner.temperature_c,
+        corner.temperature,
         netlist.display()
     );
     deck.push_str(&format!("vpwr vpwr 0 {vdd}\n"));
@@ -429,7 +413,7 @@ fn buffer_slow_input_and_heavy_load_entries_resimulate() -> Result<(), String> {
         "re-simulating {CELL}'s slow-input transitions and heavy-load energies at each corner"
     );
     let mut misses = Vec::new();
-    for corner in &CORNERS {
+    for corner in &corners()? {
         misses.extend(resimulate(corner)?);
     }
     fail_on(misses)
@@ -437,8 +421,13 @@ fn buffer_slow_input_and_heavy_load_entries_resimulate() -> Result<(), String> {
 
 // Limits of the check itself
 
-fn typical() -> &'static Corner {
-    &CORNERS[0]
+fn typical() -> Corner {
+    Corner {
+        name: "tt_025C_1v80".to_string(),
+        process: "tt".to_string(),
+        vdd: 1.8,
+        temperature: 25.0,
+    }
 }
 
 fn entry(liberty: f64) -> Entry {
@@ -447,6 +436,22 @@ fn entry(liberty: f64) -> Entry {
         load: 0.001,
         liberty,
     }
+}
+
+#[test]
+fn fails_a_liberty_of_another_corner_or_none() {
+    eprintln!("reading the tt Liberty as if it were at 1.6 V, then a corner with no Liberty");
+    assert!(read_corner(&typical()).is_ok());
+    let low = Corner {
+        vdd: 1.6,
+        ..typical()
+    };
+    assert!(read_corner(&low).is_err());
+    let none = Corner {
+        name: "nokit_025C_1v80".to_string(),
+        ..typical()
+    };
+    assert!(read_corner(&none).is_err());
 }
 
 #[test]
@@ -473,8 +478,8 @@ fn fails_a_figure_just_past_its_allowance() {
         for sign in [1.0, -1.0] {
             let inside = entry(resimulated + sign * allowed * 0.999);
             let past = entry(resimulated + sign * allowed * 1.001);
-            assert!(judge(typical(), &case, &inside, resimulated, resimulated).is_ok());
-            assert!(judge(typical(), &case, &past, resimulated, resimulated).is_err());
+            assert!(judge(&typical(), &case, &inside, resimulated, resimulated).is_ok());
+            assert!(judge(&typical(), &case, &past, resimulated, resimulated).is_err());
         }
     }
 }
@@ -487,11 +492,11 @@ fn fails_a_step_that_has_not_converged() {
             let halved = 0.05;
             let settled = halved + sign * converged * 0.99;
             let moving = halved + sign * converged * 1.01;
-            assert!(judge(typical(), &case, &entry(halved), settled, halved).is_ok());
-            assert!(judge(typical(), &case, &entry(halved), moving, halved).is_err());
+            assert!(judge(&typical(), &case, &entry(halved), settled, halved).is_ok());
+            assert!(judge(&typical(), &case, &entry(halved), moving, halved).is_err());
         }
     }
-    assert!(judge(typical(), &CASES[0], &entry(0.05), f64::NAN, 0.05).is_err());
+    assert!(judge(&typical(), &CASES[0], &entry(0.05), f64::NAN, 0.05).is_err());
 }
 
 /// Measures as ngspice prints them for a deck of the four cases, each settled
@@ -514,7 +519,7 @@ fn measures_transitions_and_energies_from_a_log() {
     eprintln!(
         "measuring the four cases from a log, and failing garbled, missing and unsettled ones"
     );
-    let corner = typical();
+    let corner = &typical();
     let entries =
         [entry(0.0), entry(0.0), entry(0.0), entry(0.0)].map(|entry| Entry { load: 0.1, ..entry });
     let log = measures(corner.vdd);
@@ -552,8 +557,14 @@ fn writes_each_case_from_its_operating_point() {
     eprintln!("writing the deck and refusing one with an unknown port");
     let ports = ["A", "VGND", "VNB", "VPB", "VPWR", "X"].map(String::from);
     let entries = [entry(0.0), entry(0.0), entry(0.0), entry(0.0)];
+    let slow = Corner {
+        name: "ss_100C_1v60".to_string(),
+        process: "ss".to_string(),
+        vdd: 1.6,
+        temperature: 100.0,
+    };
     let text = deck(
-        &CORNERS[1],
+        &slow,
         Path::new("/kit/sky130.lib.spice"),
         Path::new("/build/icsv_buf_2.spice"),
         &ports,
@@ -570,7 +581,7 @@ fn writes_each_case_from_its_operating_point() {
     let mut unknown = ports.to_vec();
     unknown.push("KAPWR".to_string());
     assert!(deck(
-        &CORNERS[1],
+        &slow,
         Path::new("/kit/sky130.lib.spice"),
         Path::new("/build/icsv_buf_2.spice"),
         &unknown,

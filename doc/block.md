@@ -154,10 +154,10 @@ twice the right one, would also pass. The test also checks that OpenSTA's arriva
 
 | step | cores | time (s) | run |
 |---|---:|---:|---|
-| the flow, as `make block` prints it inside `.ci/run` | 2 | 69 | 3ed7c05 |
+| the flow, as `make block` prints it inside `.ci/run` | 2 | 61 | 8372681 |
 | the flow, as `make block` prints it inside `.ci/run` | 8 | 46 | 9d7480b |
-| `make block` in the built clone, after `rm -rf build/block` | 2 | 86 | 9d7480b |
-| `make block` in the built clone, after `rm -rf build/block` | 8 | 72 | 9d7480b |
+| `make block` in the built clone, after `rm -rf build/block` | 2 | 408 | 8372681 |
+| `make block` in the built clone, after `rm -rf build/block` | 8 | 273 | 8372681 |
 
 Each was timed on a clean clone of its commit, on all 8 cores or under `taskset -c 0,1`, where `nproc` gives 2.
 `make block` includes the views, extraction and characterisation that `make platform` reruns.

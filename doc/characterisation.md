@@ -26,9 +26,9 @@ that starts from the operating point before the edge, as sign-off's does, and th
 its rail before the window ends, or the run fails.
 
 The largest time step is a hundredth of the faster of the input ramp and the fastest output edge that the load
-allows, taken as 5 ps plus 1 ns for each pF, and held between 0.5 ps and 20 ps. The output edge counts because a buffer's
-output is driven by its inner stage, so with a slow input it switches far faster than the ramp. A run also fails
-when an output's 20 % to 80 % edge holds fewer than 10 simulated time points.
+allows, taken as 5 ps plus 1 ns for each pF, and held between 0.5 ps and 20 ps. The output edge counts because a
+buffer's output is driven by its inner stage, so with a slow input it switches far faster than the ramp. A run also
+fails when an output's 20 % to 80 % edge holds fewer than 10 simulated time points.
 
 | figure | how it is measured |
 |---|---|
@@ -52,8 +52,8 @@ same related pin, sense, type and `when`, and reads a missing `time_unit` as 1 n
 ## Timing beside sky130_fd_sc_hd
 
 `make compare` interpolates the delay of each arc at 50 ps input transition and 9.6 fF load from the committed tt
-Liberty and from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. The table is its output on commit 5202d96, and the
-icsv_buf_2 row on commit 38502bf. A ratio below 1 means that the icsv cell is faster.
+Liberty and from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`. The table is its output on commit 8372681. A ratio
+below 1 means that the icsv cell is faster.
 
 | icsv cell | kit cell | arc | icsv rise (ps) | kit rise (ps) | icsv fall (ps) | kit fall (ps) | rise ratio | fall ratio |
 |---|---|---|---:|---:|---:|---:|---:|---:|
@@ -62,7 +62,7 @@ icsv_buf_2 row on commit 38502bf. A ratio below 1 means that the icsv cell is fa
 | icsv_nand2_1 | sky130_fd_sc_hd__nand2_1 | B to Y | 81.4 | 105.6 | 76.2 | 84.7 | 0.77 | 0.90 |
 | icsv_nand2_1 | sky130_fd_sc_hd__nand2_1 | mean of 2 arcs | 84.9 | 102.2 | 77.7 | 82.9 | 0.83 | 0.94 |
 | icsv_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | A1 to Y | 162.6 | 215.5 | 86.8 | 91.5 | 0.75 | 0.95 |
-| icsv_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | A2 to Y | 177.3 | 234.0 | 89.6 | 95.8 | 0.76 | 0.94 |
+| icsv_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | A2 to Y | 177.3 | 234.0 | 89.7 | 95.8 | 0.76 | 0.94 |
 | icsv_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | B1 to Y | 155.9 | 208.8 | 83.9 | 61.5 | 0.75 | 1.36 |
 | icsv_aoi21_1 | sky130_fd_sc_hd__a21oi_1 | mean of 3 arcs | 165.3 | 219.4 | 86.8 | 82.9 | 0.75 | 1.05 |
 | icsv_buf_2 | sky130_fd_sc_hd__buf_2 | A to X | 85.2 | 117.7 | 96.6 | 134.7 | 0.72 | 0.72 |
@@ -98,19 +98,41 @@ the edges, the signs, the units and the subtractions, and the C·V² row below c
 
 | figure | point | second value | Liberty | ratio | run |
 |---|---|---|---|---|---|
-| icsv_inv_1 A capacitance (fF) | tt | 3.203 | 2.831 | 0.884 | 5202d96 |
-| icsv_nand2_1 A capacitance (fF) | tt | 3.156 | 2.740 | 0.868 | 5202d96 |
-| icsv_nand2_1 B capacitance (fF) | tt | 3.157 | 2.820 | 0.893 | 5202d96 |
-| icsv_aoi21_1 A1 capacitance (fF) | tt | 3.185 | 2.822 | 0.886 | 5202d96 |
-| icsv_aoi21_1 A2 capacitance (fF) | tt | 3.164 | 2.706 | 0.855 | 5202d96 |
-| icsv_aoi21_1 B1 capacitance (fF) | tt | 2.574 | 2.349 | 0.913 | 5202d96 |
-| icsv_inv_1 cell_fall (ps) | 10 ps, 32.2 fF | 95.6 | 101.2 | 1.059 | 5202d96 |
-| icsv_inv_1 cell_rise (ps) | 10 ps, 32.2 fF | 156.0 | 175.0 | 1.122 | 5202d96 |
-| icsv_inv_1 rise plus fall energy (fJ) | 10 ps, 0.5 fF | 5.585 | 6.426 | 1.151 | 5202d96 |
-| icsv_inv_1 rise_power (fJ) | 10 ps, 0.5 fF | 7.653 | 7.654 | 1.000 | b283359 |
-| icsv_inv_1 fall_power (fJ) | 10 ps, 0.5 fF | -1.228 | -1.227 | 0.999 | b283359 |
-| icsv_inv_1 leakage with A high (nW) | tt | 0.5268 | 0.5268 | 1.000 | 5202d96 |
-| icsv_inv_1 leakage with A low (nW) | tt | 0.003498 | 0.003498 | 1.000 | 5202d96 |
+| icsv_inv_1 A capacitance (fF) | tt | 3.203 | 2.831 | 0.884 | 8372681 |
+| icsv_nand2_1 A capacitance (fF) | tt | 3.156 | 2.740 | 0.868 | 8372681 |
+| icsv_nand2_1 B capacitance (fF) | tt | 3.157 | 2.820 | 0.893 | 8372681 |
+| icsv_aoi21_1 A1 capacitance (fF) | tt | 3.185 | 2.822 | 0.886 | 8372681 |
+| icsv_aoi21_1 A2 capacitance (fF) | tt | 3.164 | 2.706 | 0.855 | 8372681 |
+| icsv_aoi21_1 B1 capacitance (fF) | tt | 2.574 | 2.350 | 0.913 | 8372681 |
+| icsv_inv_1 cell_fall (ps) | 10 ps, 32.2 fF | 95.6 | 101.3 | 1.060 | 8372681 |
+| icsv_inv_1 cell_rise (ps) | 10 ps, 32.2 fF | 156.0 | 175.1 | 1.123 | 8372681 |
+| icsv_inv_1 rise plus fall energy (fJ) | 10 ps, 0.5 fF | 5.585 | 6.426 | 1.151 | 8372681 |
+| icsv_inv_1 rise_power (fJ) | 10 ps, 0.5 fF | 7.653 | 7.654 | 1.000 | 8372681 |
+| icsv_inv_1 fall_power (fJ) | 10 ps, 0.5 fF | -1.228 | -1.227 | 0.999 | 8372681 |
+| icsv_inv_1 leakage with A high (nW) | tt | 0.5268 | 0.5268 | 1.000 | 8372681 |
+| icsv_inv_1 leakage with A low (nW) | tt | 0.003498 | 0.003498 | 1.000 | 8372681 |
 
 The leakage rows agree exactly because the second run uses the same model at the same bias, so they check the
 state, the unit and the sign rather than the model.
+
+### Slow inputs and heavy loads
+
+The same test re-simulates four entries of icsv_buf_2's arc from A to X in the committed Liberty of each corner,
+where an output edge or an energy window is hardest to resolve. They are the rise and fall transition at the slowest
+input transition and the smallest load, and the rise and fall internal energy at the fastest input transition and
+the largest load. Its own deck runs the extracted netlist at a largest step of 1 ps and again at 0.5 ps, and takes
+each energy as [Tables and figures](#tables-and-figures) defines it. A figure fails when halving the step moves it
+by 0.1 ps or 0.1 fJ or more, or when the Liberty lies outside the larger of 5 % and 2 ps of the finer run. An energy
+has no floor, so it must lie within 5 %. On commit 8372681, halving the step moved no transition by more than 0.023
+ps and no energy by more than 0.001 fJ.
+
+| corner | table | point | re-simulated | Liberty | allowance | run |
+|---|---|---|---:|---:|---:|---|
+| tt_025C_1v80 | rise_transition (ps) | 1.5 ns, 1.0 fF | 45.82 | 45.82 | 2.29 | 8372681 |
+| tt_025C_1v80 | fall_transition (ps) | 1.5 ns, 1.0 fF | 43.49 | 43.49 | 2.17 | 8372681 |
+| tt_025C_1v80 | rise_power (fJ) | 10 ps, 148.4 fF | 14.49 | 14.49 | 0.72 | 8372681 |
+| tt_025C_1v80 | fall_power (fJ) | 10 ps, 148.4 fF | 23.38 | 23.38 | 1.17 | 8372681 |
+| ss_100C_1v60 | rise_transition (ps) | 1.5 ns, 1.0 fF | 56.83 | 56.83 | 2.84 | 8372681 |
+| ss_100C_1v60 | fall_transition (ps) | 1.5 ns, 1.0 fF | 52.71 | 52.72 | 2.64 | 8372681 |
+| ss_100C_1v60 | rise_power (fJ) | 10 ps, 148.4 fF | 11.77 | 11.77 | 0.59 | 8372681 |
+| ss_100C_1v60 | fall_power (fJ) | 10 ps, 148.4 fF | 18.72 | 18.72 | 0.94 | 8372681 |

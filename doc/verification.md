@@ -59,13 +59,15 @@ sign-off's report.
 
 | step | cores | time (s) | run |
 |---|---:|---:|---|
-| install and build, crates fetched into an empty HOME | 2 | 247 | 3ed7c05 |
-| `make hd-report` | 2 | 66 | 3ed7c05 |
-| `make check` | 2 | 850 | 3ed7c05 |
-| characterisation within `make check`, `icsv-char` with one worker for each core | 2 | 96 | 3ed7c05 |
-| characterisation within `make check`, `icsv-char` with one worker for each core | 8 | 24 | 9d7480b |
-| sign-off's `faults` check within `make check`, eleven entries | 2 | 374 | 3ed7c05 |
-| whole `.ci/run` | 2 | 1,163 | 3ed7c05 |
+| install and build, crates fetched into an empty HOME | 2 | 269 | 8372681 |
+| `make hd-report` | 2 | 64 | 8372681 |
+| `make check` | 2 | 1,158 | 8372681 |
+| characterisation within `make check`, `icsv-char` with one worker for each core | 2 | 318 | 8372681 |
+| characterisation within `make block` in the built clone, `icsv-char` with one worker for each core | 8 | 209 | 8372681 |
+| sign-off's `faults` check within `make check`, eleven entries | 2 | 415 | 8372681 |
+| whole `.ci/run` | 2 | 1,491 | 8372681 |
 
-The whole run takes about 20 minutes on 2 cores, inside the 60 minutes that CI allows. The flow's time is
+The whole run takes about 25 minutes on 2 cores, inside the 60 minutes that CI allows. On 8 cores the
+characterisation lasts as long as its longest run, icsv_aoi21_1 at one corner, because each cell at each corner is
+one ngspice process. The flow's time is
 given with [the routed block](block.md).
