@@ -22,8 +22,7 @@ default_max_transition is the least of those transitions, so that the flow's rep
 inside the tables. Delay tables name their input axis input_net_transition and power tables
 input_transition_time, as Liberty defines them. The header states the thresholds (delay at 50 %, transition from
 20 % to 80 %) and the driver, a straight ramp, as a normalized driver waveform. Each edge runs in its own transient
-that starts from the operating point before the edge, as sign-off's does, and the output must settle within 1 % of
-its rail before the window ends, or the run fails.
+that starts from the operating point before the edge, as sign-off's does.
 
 The largest time step is a hundredth of the faster of the input ramp and the fastest output edge that the load
 allows, taken as 5 ps plus 1 ns for each pF, and held between 0.5 ps and 20 ps. The output edge counts because a
@@ -33,9 +32,16 @@ fails when an output's 20 % to 80 % edge holds fewer than 10 simulated time poin
 | figure | how it is measured |
 |---|---|
 | delay, transition | at every grid point, for each side state in which the input moves the output; each entry takes the slowest side state |
-| internal energy | supply energy over the edge's window, less the supply current at the operating point after the edge times the window and, on a rising output, the load's C·V² |
+| internal energy | supply energy over the edge's window, from the start of the input ramp to 0.5 ns after its end plus 100 ns for each pF of load, less the supply current at the operating point after the edge times the window and, on a rising output, the load's C·V² |
 | pin capacitance | charge that the input source gives over a full swing, divided by the supply, at the grid entry that `cells/characterise.toml` names, in the first side state in which the pin moves the output |
 | leakage | supply current at the operating point of every input state, times the supply |
+
+The output must settle within 1 % of its rail before the edge's window ends, or the run fails. The supply current can
+stay above its leakage after that, and the internal energy leaves that charge out. After A1 rises in icsv_aoi21_1 at
+ss_100C_1v60, 10 ps and 0.5 fF, the supply current is 200 nA at the window's end and 9.5 nA after 10 ns, against
+2.0 nA at the operating point. The fall energy is 2.46 fJ over the window and 2.87 fJ over 10 ns. If you integrate
+the supply current until it settles, expect entries such as this one to read higher than the Liberty. These figures
+come from the characteriser's transient for that entry, run on to 10 ns on commit 405ce11.
 
 Each figure is kept to six significant digits. The Verilog of each cell holds its function and one path delay for
 each arc, the tt cell_rise and cell_fall entries at the grid entry that `cells/characterise.toml` names (53.1 ps and

@@ -158,9 +158,10 @@ the bench needs VPB and VNB as ports to measure the ties. The tap therefore keep
 icsv_conb_1 has no inputs, so two benches of its own show that its outputs settle. `benches/conb_start.sp` ramps
 VPWR from 0 V with every node of the extracted cell at 0 V, and reports each output after 40 ns as a share of the
 supply. `benches/conb_upset.sp` starts from the wrong state, HI at 0 V and LO at the supply, where both devices are
-off, and reports each output after 200 µs. That window was set for the bench at about ten times the slowest
-recovery seen at the locked corners. Sign-off runs both benches at both corners through the `[[spec]]` rows in
-`signoff/icsv.toml`, each bounded to within 10 % of the output's rail.
+off, and reports each output after 200 µs. Both benches run the cell with nothing on HI or LO. The 200 µs window
+was set at about ten times the slowest recovery seen at the locked corners with no load. Sign-off runs both benches
+at both corners through the `[[spec]]` rows in `signoff/icsv.toml`, each bounded to within 10 % of the output's
+rail.
 
 | row | start | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
@@ -175,3 +176,9 @@ leaks less and would recover later. It was not run, because the locked corners a
 
 The values are from `signoff run signoff/icsv.toml` on commit f16e428, and the recovery times are in the run logs
 of `conb_upset` from that run.
+
+A load on HI or LO slows the recovery, because the same leakage must charge it too, and the Liberty sets no limit on
+the load of either output. With 74.2 fF from each output to ground, the largest load of a drive-1 table, HI passes
+90 % of the supply after 1,075 µs at tt_025C_1v80 and 185 µs at ss_100C_1v60. At tt_025C_1v80 HI is still at 39 mV
+when the upset rows read it at 200 µs. These figures come from `conb_upset`'s deck as sign-off writes it at each
+corner, with the two capacitors added and the transient run to 3 ms, on commit 405ce11. No sign-off row runs them.
